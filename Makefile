@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SETUP_STAMP := build/setup.stamp
+
+.PHONY: all netlist views layout signoff test setup clean
+.NOTPARALLEL:
+
+all: netlist layout signoff
+
+netlist: setup
+	$(PYTHON) -m tubrel.cli netlist --output build/cells/vga.spice
+
+# refresh the committed netlist after a change of sizes or templates
+views: setup
+	$(PYTHON) -m tubrel.cli netlist --output cells/vga.spice
+
+layout: netlist
+	$(PYTHON) -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
+
+signoff:
+	signoff run signoff/vga.toml
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# install again only after pyproject.toml changes or make clean
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): pyproject.toml
+	$(PYTHON) -m pip install -e '.[test]'
+	@mkdir -p $(@D)
+	@touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+class LayoutError(RuntimeError):
+    pass

@@ -1,0 +1,213 @@
+"""Reads a rendered SPICE netlist and flattens its top subcircuit into kit transistors.
+
+Every transistor keeps the top-level instance it sits under as its group, and every net
+below the top level is named by its instance path, as in xota1/da.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import LayoutError
+
+# kit device: (polarity, thick oxide)
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", False),
+    "sky130_fd_pr__nfet_03v3_nvt": ("n", True),
+}
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    group: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def polarity(self):
+        return KIT_DEVICES[self.model][0]
+
+    @property
+    def thick(self):
+        return KIT_DEVICES[self.model][1]
+
+    def nets(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list
+    line: int
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    parameters: dict
+    line: int
+
+
+def logical_lines(text, source):
+    """Joins continuation lines and drops comments, keeping the first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        stripped = raw.split(";", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise LayoutError(f"{source}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+            continue
+        lines.append((number, stripped))
+    return lines
+
+
+def parse_instance(tokens, source, number):
+    words = [token for token in tokens if "=" not in token]
+    parameters = {}
+    for token in tokens:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise LayoutError(f"{source}:{number}: parameter '{token}' has no value")
+            parameters[key.lower()] = value
+    if len(words) < 3:
+        raise LayoutError(f"{source}:{number}: instance '{tokens[0]}' needs nodes and a cell name")
+    return Instance(words[0], words[1:-1], words[-1], parameters, number)
+
+
+def parse(text, source="netlist"):
+    subcircuits = {}
+    current = None
+    for number, line in logical_lines(text, source):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise LayoutError(f"{source}:{number}: .subckt inside .subckt {current.name}")
+            if len(tokens) < 2:
+                raise LayoutError(f"{source}:{number}: .subckt without a name")
+            current = Subcircuit(tokens[1], tokens[2:], [], number)
+        elif keyword == ".ends":
+            if current is None:
+                raise LayoutError(f"{source}:{number}: .ends without .subckt")
+            if current.name in subcircuits:
+                raise LayoutError(f"{source}:{number}: subcircuit {current.name} is defined twice")
+            subcircuits[current.name] = current
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif keyword.startswith("x"):
+            if current is None:
+                raise LayoutError(f"{source}:{number}: instance '{tokens[0]}' outside any .subckt")
+            current.instances.append(parse_instance(tokens, source, number))
+        else:
+            raise LayoutError(
+                f"{source}:{number}: cannot read '{line}' (only subcircuits of kit transistors are laid out)"
+            )
+    if current is not None:
+        raise LayoutError(f"{source}: .subckt {current.name} has no .ends")
+    if not subcircuits:
+        raise LayoutError(f"{source}: no .subckt found")
+    return subcircuits
+
+
+def find_top(subcircuits, source):
+    used = {instance.cell for cell in subcircuits.values() for instance in cell.instances}
+    tops = [name for name in subcircuits if name not in used]
+    if len(tops) != 1:
+        raise LayoutError(f"{source}: expected one top subcircuit, found {', '.join(tops) or 'none'}")
+    return tops[0]
+
+
+def number(instance, key, source):
+    if key not in instance.parameters:
+        raise LayoutError(f"{source}:{instance.line}: {instance.name} has no {key}")
+    value = instance.parameters[key]
+    try:
+        return float(value)
+    except ValueError:
+        raise LayoutError(f"{source}:{instance.line}: {instance.name} has {key}={value}, not a number") from None
+
+
+def transistor(instance, path, group, nets, source):
+    if len(instance.nodes) != 4:
+        raise LayoutError(f"{source}:{instance.line}: {instance.name} needs drain, gate, source and bulk")
+    w = number(instance, "w", source)
+    l = number(instance, "l", source)
+    nf = number(instance, "nf", source) if "nf" in instance.parameters else 1.0
+    m = number(instance, "m", source) if "m" in instance.parameters else 1.0
+    if w <= 0 or l <= 0 or nf < 1 or nf != int(nf):
+        raise LayoutError(f"{source}:{instance.line}: {instance.name} has w={w:g} l={l:g} nf={nf:g}")
+    if m != 1:
+        raise LayoutError(
+            f"{source}:{instance.line}: {instance.name} has m={m:g}; give parallel devices their own lines"
+        )
+    drain, gate, source_net, bulk = (nets(node) for node in instance.nodes)
+    return Transistor(path, group, instance.cell, drain, gate, source_net, bulk, w, l, int(nf))
+
+
+def flatten(subcircuits, top, source="netlist"):
+    devices = []
+
+    def walk(cell, prefix, group, mapping, stack):
+        def net(node):
+            if node in mapping:
+                return mapping[node]
+            return f"{prefix}{node}"
+
+        for instance in cell.instances:
+            path = f"{prefix}{instance.name}"
+            if instance.cell in KIT_DEVICES:
+                devices.append(transistor(instance, path, group or instance.name, net, source))
+                continue
+            if instance.cell not in subcircuits:
+                raise LayoutError(
+                    f"{source}:{instance.line}: {instance.name} uses {instance.cell}, "
+                    "which is neither defined nor a kit transistor"
+                )
+            if instance.cell in stack:
+                raise LayoutError(f"{source}:{instance.line}: {instance.cell} instantiates itself")
+            child = subcircuits[instance.cell]
+            if len(child.ports) != len(instance.nodes):
+                raise LayoutError(
+                    f"{source}:{instance.line}: {instance.name} has {len(instance.nodes)} nodes, "
+                    f"{child.name} has {len(child.ports)} ports"
+                )
+            inner = {port: net(node) for port, node in zip(child.ports, instance.nodes)}
+            walk(child, f"{path}/", group or instance.name, inner, stack | {instance.cell})
+
+    cell = subcircuits[top]
+    walk(cell, "", "", {port: port for port in cell.ports}, {top})
+    if not devices:
+        raise LayoutError(f"{source}: {top} holds no kit transistor")
+    return devices
+
+
+@dataclass
+class Netlist:
+    top: str
+    ports: list
+    devices: list
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"netlist {path} not found (run 'tubrel netlist' first)")
+    subcircuits = parse(path.read_text(), str(path))
+    top = find_top(subcircuits, str(path))
+    return Netlist(top, list(subcircuits[top].ports), flatten(subcircuits, top, str(path)))

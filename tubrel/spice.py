@@ -1,0 +1,66 @@
+"""Batch ngspice runs with the start-up lines that signoff uses, and the figures they print.
+
+Each run gets its own folder with a .spiceinit, one thread, and the kit's binning by finger
+width (ngbehavior=hsa), so that a Tubrel run and a signoff run pick the same model bins.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+STARTUP = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(deck, folder, timeout=600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{folder}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    error = ERROR.search(text)
+    if result.returncode != 0 or error:
+        raise SpiceError(f"{folder}: ngspice failed ({error.group(0).strip() if error else 'exit ' + str(result.returncode)})")
+    return text
+
+
+def figures(text, names, where="ngspice output"):
+    """The named figures that a run printed as 'name = number'. A missing or unreadable one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise SpiceError(f"{where}: {match.group(1)} = {match.group(2)} is not a number") from error
+            if not math.isfinite(value):
+                raise SpiceError(f"{where}: {match.group(1)} = {match.group(2)} is not a finite number")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{where}: no value printed for {', '.join(missing)}")
+    return found
