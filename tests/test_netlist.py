@@ -46,6 +46,12 @@ def test_missing_templates(tmp_path, committed):
         netlist.render(committed, templates=tmp_path / "absent")
 
 
+def test_garbled_template(tmp_path, committed):
+    (tmp_path / "vga.spice.j2").write_text("* top\n{% for k in range(2) %}\nx{{ k }}\n")
+    with pytest.raises(sizes.SizesError, match=r"vga\.spice\.j2:\d+: "):
+        netlist.render(committed, templates=tmp_path)
+
+
 def test_committed_netlist_is_current(committed):
     rendered = netlist.render(committed, "design/vga.sizes.yaml")
-    assert NETLIST.read_text() == rendered, "cells/vga.spice differs from the sizes, run make netlist"
+    assert NETLIST.read_text() == rendered, "cells/vga.spice differs from the sizes, run make views"

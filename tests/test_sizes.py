@@ -40,6 +40,13 @@ def test_refuses_garbled_yaml(tmp_path):
         sizes.load(path)
 
 
+def test_refuses_a_file_that_is_not_text(tmp_path):
+    path = tmp_path / "binary.yaml"
+    path.write_bytes(b"kit: \xff\xfe sky130\n")
+    with pytest.raises(sizes.SizesError, match=r"binary\.yaml: not readable as YAML"):
+        sizes.load(path)
+
+
 def test_refuses_top_level_list(tmp_path):
     path = tmp_path / "list.yaml"
     path.write_text("- kit: sky130\n")
@@ -54,6 +61,10 @@ REFUSED = [
     ("fractional_nf", lambda s: s["ota"]["pmos_load"].update(nf=2.5), r"ota\.pmos_load: nf = 2\.5 is not a whole number of fingers"),
     ("fractional_units", lambda s: s["bank"].update(ota1_tail_units=2.5), r"bank\.ota1_tail_units = 2\.5 is not a whole number of units"),
     ("wrong_kit", lambda s: s.update(kit="nokit"), r"kit 'nokit' is not supported"),
+    ("missing_kit", lambda s: s.pop("kit"), r"'kit' is missing"),
+    ("missing_count", lambda s: s["bank"].pop("ota2_tail_units"), r"bank\.ota2_tail_units is missing"),
+    ("device_not_text", lambda s: s["ota"]["pair"].update(device=["x"]), r"ota\.pair: '\['x'\]' is not a device"),
+    ("lvt_too_long", lambda s: s["bank"]["unit"].update(l=25), r"bank\.unit: nfet_01v8_lvt has no model for l = 25 um"),
     ("native_length", lambda s: set_pair(s, w=100, l=1.0, nf=10), r"ota\.pair: nfet_03v3_nvt has no model for l = 1\.0 um"),
     ("native_finger", lambda s: set_pair(s, w=120, l=0.9, nf=1), r"ota\.pair: nfet_03v3_nvt has no model for a finger of 120 um"),
 ]

@@ -21,6 +21,8 @@ def render(sizes, sizes_path="design/vga.sizes.yaml", templates=TEMPLATES, top="
         text = environment.get_template(top).render(s=sizes, sizes_path=sizes_path)
     except jinja2.TemplateNotFound as error:
         raise sizes_module.SizesError(f"template {error.name} not found in {templates}") from error
+    except jinja2.TemplateSyntaxError as error:
+        raise sizes_module.SizesError(f"{error.filename}:{error.lineno}: {error.message}") from error
     except jinja2.UndefinedError as error:
         raise sizes_module.SizesError(f"{top}: {error.message}") from error
     return text

@@ -40,7 +40,7 @@ def check_device(where, size):
         if key not in size:
             raise SizesError(f"{where}: '{key}' is missing")
     device = size["device"]
-    if device not in DEVICES:
+    if not isinstance(device, str) or device not in DEVICES:
         raise SizesError(f"{where}: '{device}' is not a device that Tubrel sizes ({', '.join(DEVICES)})")
     for key in ("w", "l"):
         if isinstance(size[key], bool) or not isinstance(size[key], (int, float)) or size[key] <= 0:
@@ -59,7 +59,9 @@ def check_device(where, size):
 def check(sizes, source="sizes"):
     if not isinstance(sizes, dict):
         raise SizesError(f"{source}: expected a mapping at the top level")
-    kit = sizes.get("kit")
+    if "kit" not in sizes:
+        raise SizesError(f"{source}: 'kit' is missing")
+    kit = sizes["kit"]
     if kit != KIT:
         raise SizesError(f"{source}: kit '{kit}' is not supported (only {KIT})")
     for group, names in GROUPS.items():
@@ -69,7 +71,9 @@ def check(sizes, source="sizes"):
             check_device(f"{source}: {group}.{name}", sizes[group].get(name))
     for group, names in COUNTS.items():
         for name in names:
-            count = sizes[group].get(name)
+            if name not in sizes[group]:
+                raise SizesError(f"{source}: {group}.{name} is missing")
+            count = sizes[group][name]
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise SizesError(f"{source}: {group}.{name} = {count!r} is not a whole number of units")
     return sizes
@@ -81,6 +85,6 @@ def load(path):
         raise SizesError(f"{path}: no such sizes file")
     try:
         sizes = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
+    except (yaml.YAMLError, UnicodeDecodeError) as error:
         raise SizesError(f"{path}: not readable as YAML ({error.__class__.__name__})") from error
     return check(sizes, str(path))
