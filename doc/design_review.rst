@@ -1,0 +1,129 @@
+Design review of the VGA
+========================
+
+The plan's design review found fourteen faults (R1 to R14), and a second review added one
+case (S1). This table keeps each of them with the fix we built and the test or run that
+covers it. A finding whose part is not built yet names the part, and the row
+``tubrel:review:table`` stays in ``signoff/pending`` until every finding has a test or a run.
+Figures quoted here come from the sign-off run described in ``doc/results.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why there is none yet
+     - Test or run that covers it
+   * - R1
+     - Gain error at I1/I2 = 10. The kit's gm/ID falls with current even in weak
+       inversion, so a single OTA1 cell at ten times OTA2's current reads 2 dB or more low.
+     - blocks gain_error_r3p16 and gain_error_r10
+     - OTA1 is three cells of OTA2's size, so the densities are equal near I1/I2 = 3. We
+       found that more than half of the remaining slope came from the mirrors, whose copies
+       sat at another VDS than their diodes. Every mirror is now a low-voltage cascode
+       mirror with equal VDS on both sides, and OTA1's tail units are drawn 1.5 % wider to
+       center what is left. Extracted: +0.52 to +0.60 dB at 1, -0.44 to -0.55 dB at 10.
+     - ``gain`` bench at all six corners on the extracted layout (rows gain_error_r1,
+       gain_error_r3p16, gain_error_r10)
+   * - R2
+     - Output conductance. The lvt Early voltage in weak inversion is 7 to 12 V, so OTA1's
+       output conductance grows with I1 and costs about 1.3 dB at I1/I2 = 10.
+     - blocks gain_error_r10
+     - Cascoded output branches, gates from the bias cell. In the schematic, OTA1's output
+       mirror VDS is 148 to 150 mV and its cascode VDS 399 to 400 mV at I1/I2 = 10, at
+       ss_0c and ff_50c.
+     - ``gain`` bench at the 0 °C corners; ``headroom`` bench (cascode VDS)
+   * - R3
+     - Tail headroom at the real current. The tail fell out of saturation at ss_0c at
+       2.5 µA in one cell.
+     - blocks gain_error_r10 at ss_0c
+     - Three cells halve the cell current, wide degeneration diodes and long tails. OTA1's
+       tail VDS in the schematic is 183 mV at ss_0c at I1/I2 = 10, against the 144 mV
+       target.
+     - ``headroom`` bench at ss_0c and ff_50c, I1/I2 = 0.5 and 10, node voltages in
+       ``doc/results.md``
+   * - R4
+     - Noise at maximum gain. Every mirror device of a symmetrical cell passes its full
+       shot noise, so the pair-only budget was 30 % low.
+     - blocks input_noise margin
+     - Not built yet. The noise bench and its per-device contributions come with the
+       benches for THD, noise, PSRR and offset. The PMOS mirrors are 700 µm² each, more
+       than the four to eight times the draft's area that the plan asks for.
+     - none yet (``vga:spec:input_noise`` is pending)
+   * - R5
+     - Bandwidth prediction from Gm2 alone was 31 % low, because Go adds to Gm2.
+     - blocks use case 2
+     - Not built yet, it belongs to ``tubrel size``.
+     - none yet (``tubrel:size:bandwidth_prediction``)
+   * - R6
+     - Offset and area. A Pelgrom estimate gives 5.5 mV offset sigma for the draft sizes.
+     - stretch rows offset_sigma and area
+     - Offset bench not built yet. The area is measured, 63,502 µm² against the 40,000 µm²
+       stretch row, because the mismatch rows of S1 needed larger mirrors and tails.
+     - area: ``signoff run`` stretch row; offset: none yet
+   * - R7
+     - Bump ratio. A bump pair in another model bin gives an effective ratio of 1.2
+       instead of 2.
+     - minor
+     - Bump pair at the degeneration diodes' length (1.5 µm) and twice their width. The
+       bump arm carries 1.06 to 1.09 times an outer arm at balance, at every corner.
+     - ``bump`` bench (schematic, it reads device currents)
+   * - R8
+     - Fixed cascode gates collapsed the output at the cold corners.
+     - blocks every row at cold corners
+     - Each cascode gate comes from a diode over a narrow device in triode, fed from the
+       iin2 reference, so the mirror VDS tracks process and temperature. The output sits
+       at 548 to 550 mV at every corner and both gain extremes.
+     - ``gain`` bench prints the output level (``vout_r1_v``, ``vout_r10_v``) at six corners
+   * - R9
+     - Native device bins. A native device outside 0.5 to 0.9 µm or wider than 100 µm a
+       finger stops ngspice.
+     - blocks any bench that uses it
+     - The sizes loader refuses a device outside its model bins with a message, and the
+       native pair is drawn as 10 µm fingers.
+     - ``tests/test_sizes.py`` (native length 1.0 µm, a 120 µm finger, and 160 µm in four
+       fingers that is accepted)
+   * - R10
+     - The allowed open items copied whole as the pending list fail the run.
+     - blocks CI
+     - ``signoff/pending`` holds only rows under which something fails, and the project's
+       own rows for parts not built yet.
+     - ``signoff run signoff/vga.toml`` in CI ends OPEN with no item named ``pending/...``
+   * - R11
+     - table_id_microamps is invisible to use case 1 as first planned.
+     - blocks sign-off
+     - Not built yet, it belongs to the device tables and their loader.
+     - none yet (``tubrel:faults:table_id_microamps``)
+   * - R12
+     - tail_mirror_2x planted in the netlist template only leaves the layout clean.
+     - blocks sign-off
+     - Planted in the sizes as eight OTA2 tail units, rebuilt with
+       ``make netlist layout``.
+     - ``[[fault]] tail_mirror_2x``, caught by spec:gain_error_r1
+   * - R13
+     - tail_via_open as one via of an array leaves the net whole.
+     - blocks sign-off
+     - The patch removes the only via3 that joins OTA1 cell 1's tail track to the tail1
+       trunk, so the cell's degeneration and bump sources lose the tail.
+     - ``[[fault]] tail_via_open``, caught by lvs
+   * - R14
+     - Tubrel's own ngspice runs without signoff's start-up lines pick other model bins.
+     - degrades margin at ss_0c
+     - ``tubrel/spice.py`` gives every run folder signoff's start-up lines. The native
+       run-and-refusal test and the comparison with ``signoff sim`` come with the device
+       tables.
+     - ``tests/test_mismatch.py`` runs through ``tubrel/spice.py``; the rest none yet
+   * - S1
+     - No check applies mismatch to the gain error or THD, so parts can miss limits that
+       every nominal row passes. At ff_0c the plan's probe left 0.12 dB, about 0.45 mV of
+       mirror threshold difference.
+     - blocks the gain error rows over mismatch
+     - The case held. Our first cut, with 10/4 mirror units, read a sigma of 0.27 dB in
+       40 schematic samples at tt_0c, with samples at +1.24 dB and -1.38 dB. The mirror bank units are now 40/12, the PMOS mirrors
+       200/3.5 and the NMOS mirrors 120/6, and the gain law was centered (R1). The THD part
+       waits for the thd bench.
+     - ``mismatch`` bench: 40 fixed-seed samples of the extracted VGA at every corner, rows
+       gain_error_r1_mismatch, gain_error_r3p16_mismatch and gain_error_r10_mismatch;
+       THD none yet (``vga:spec:thd``)

@@ -4,7 +4,7 @@ Tubrel is a gm/ID sizing tool for low-noise audio gain stages on SKY130, running
 
 The VGA is built from four identical linearized weak-inversion OTA cells. Three of them work in parallel as OTA1, which turns the input voltage into a current. The fourth is OTA2, connected with unity feedback to `vref`, and it acts as the load that turns that current back into the output voltage. The gain is the ratio of the two transconductances. In weak inversion a cell's transconductance follows its tail current, and the tails are mirrored from the two control currents, so the gain is iin1/iin2.
 
-Each OTA cell has a native input pair with diode degeneration and a bump pair for linearity, symmetrical PMOS mirrors and cascoded output branches. The tails and references are unit devices in a mirror bank, and a small bias cell makes the cascode gate voltages from iin2.
+Each OTA cell has a native input pair with diode degeneration and a bump pair for linearity, and symmetrical low-voltage cascode mirrors, so that every mirror device sees the same VDS as its partner. The tails and references are unit devices in a mirror bank (I1 = 4·iin1, I2 = 4·iin2), and a small bias cell makes the cascode gate voltages from iin2.
 
 | Port | Direction | Use |
 | --- | --- | --- |
@@ -19,12 +19,12 @@ Each OTA cell has a native input pair with diode degeneration and a bump pair fo
 
 | Command | What it does |
 | --- | --- |
-| `make` | renders the netlist `cells/vga.spice` from the sizes, draws the layout with Magic into `build/layout/`, and runs the sign-off |
+| `make` | renders the netlist `build/cells/vga.spice` from the sizes, draws the layout with Magic into `build/layout/`, and runs the sign-off |
 | `make test` | runs the tests |
 
 Each command does all the set-up that a fresh machine needs, starting with `pip install -e .[test]` when the package is not installed yet. The install must be editable, because the netlist renderer finds its templates in `templates/cells/` of the repository. Every package named in `pyproject.toml` (numpy, scipy, pandas, jinja2, PyYAML, matplotlib, and pytest for the tests) is served by PyPI.
 
-The sizes live in `design/vga.sizes.yaml`. Widths and lengths are in um, and `w` is the total width of a device, drawn as `nf` fingers. The loader refuses a device whose length or finger width lies outside the kit's model bins. After changing a size, run `make netlist` and commit `cells/vga.spice` with the sizes. A test fails when the committed netlist does not match the sizes.
+The sizes live in `design/vga.sizes.yaml`. Widths and lengths are in um, and `w` is the total width of a device, drawn as `nf` fingers. The loader refuses a device whose length or finger width lies outside the kit's model bins. After changing a size, run `make views` and commit the refreshed `cells/vga.spice` with the sizes. The sign-off's `rebuilt` check and a test both fail when the committed netlist does not match the sizes.
 
 ## Sign-off
 
@@ -39,8 +39,8 @@ The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PD
 | `design/` | sizes of the VGA |
 | `templates/cells/` | Jinja2 templates of the SPICE cells |
 | `cells/` | the rendered netlist, committed |
-| `benches/` | ngspice testbenches that the sign-off runs |
+| `benches/` | ngspice testbenches: `supply`, `gain`, and `headroom` and `bump` for characterisation |
 | `signoff/` | sign-off configuration, limits and the pending list |
-| `tubrel/` | the Python package: sizes loader, netlist renderer and command line |
+| `tubrel/` | the Python package: sizes loader, netlist renderer, layout generator, the mismatch bench and command line |
 | `tests/` | pytest tests |
-| `doc/` | design documents |
+| `doc/` | `results.md` (figures at every corner) and `design_review.rst` (review findings and their coverage) |
