@@ -1,7 +1,7 @@
 # VGA results
 
-The VGA is four identical linearized OTA cells and a mirror bank, sized by hand in
-`design/vga.sizes.yaml`. Each cell has a native input pair (100/0.9 in ten fingers), lvt
+The VGA is four identical linearized OTA cells and a mirror bank. Its sizes are written
+directly in `design/vga.sizes.yaml` until `tubrel size` exists. Each cell has a native input pair (100/0.9 in ten fingers), lvt
 degeneration diodes (200/1.5) and a bump pair of twice their width at the same length. Its
 PMOS and NMOS mirrors are low-voltage cascode mirrors, so every mirror device sits under a
 cascode and sees the same small VDS as its partner. The cascode gates come from the bias
