@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all netlist views layout signoff test setup clean
+.PHONY: all netlist views layout tables signoff test setup clean
 .NOTPARALLEL:
 
 all: netlist layout signoff
@@ -15,6 +15,10 @@ views: setup
 
 layout: netlist
 	$(PYTHON) -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
+
+# sweep every device at every corner into the committed tables
+tables: setup
+	$(PYTHON) -m tubrel.cli tables
 
 signoff:
 	signoff run signoff/vga.toml

@@ -1,9 +1,9 @@
-"""Command line: tubrel netlist, tubrel layout."""
+"""Command line: tubrel netlist, tubrel layout, tubrel tables."""
 
 import argparse
 import sys
 
-from . import layout, netlist, sizes
+from . import layout, netlist, sizes, spice, tables
 
 
 def main(argv=None):
@@ -18,6 +18,12 @@ def main(argv=None):
     draw.add_argument("--netlist", default="cells/vga.spice")
     draw.add_argument("--output", default="build/layout")
 
+    sweep = commands.add_parser("tables", help="sweep the kit's devices into tests/cases/tables/")
+    sweep.add_argument("--device", action="append", help="one device (default: every device)")
+    sweep.add_argument("--corner", action="append", help="one corner of the specification (default: every corner)")
+    sweep.add_argument("--output", default=str(tables.OUTPUT))
+    sweep.add_argument("--workers", type=int)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -28,7 +34,12 @@ def main(argv=None):
                 f"tubrel: {result.gds}: {result.devices} transistors, "
                 f"{result.width_um:.2f} x {result.height_um:.2f} um = {result.area_um2:.0f} um2, {result.seconds:.1f} s"
             )
-    except (sizes.SizesError, layout.LayoutError) as error:
+        elif arguments.command == "tables":
+            if arguments.workers is not None and arguments.workers < 1:
+                raise tables.TableError(f"tables: --workers {arguments.workers} is not a positive count")
+            tables.build(arguments.output, arguments.device, arguments.corner, arguments.workers,
+                         report=lambda line: print(line, flush=True))
+    except (sizes.SizesError, layout.LayoutError, tables.TableError, spice.SpiceError) as error:
         print(f"tubrel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,11 +19,19 @@ STARTUP = (
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname", re.M)
+ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal)\b.*$|^.*(?:simulation\(s\) aborted|Timestep too small|could not find a valid modelname).*$", re.M)
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def library():
+    """The kit's combined model library, which loads several times faster than the ngspice one."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise SpiceError(f"{path}: the sky130A model library is missing (is PDK_ROOT set?)")
+    return path
 
 
 def run(deck, folder, timeout=600):
@@ -41,9 +49,10 @@ def run(deck, folder, timeout=600):
         raise SpiceError(f"{folder}: ngspice ran past {timeout} s") from error
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
-    error = ERROR.search(text)
-    if result.returncode != 0 or error:
-        raise SpiceError(f"{folder}: ngspice failed ({error.group(0).strip() if error else 'exit ' + str(result.returncode)})")
+    errors = [match.group(0).strip() for match in ERROR.finditer(text)]
+    if result.returncode != 0 or errors:
+        reason = "; ".join(errors[:3]) if errors else f"exit {result.returncode}"
+        raise SpiceError(f"{folder}: ngspice failed ({reason})")
     return text
 
 
