@@ -82,9 +82,11 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        finger stops ngspice.
      - blocks any bench that uses it
      - The sizes loader refuses a device outside its model bins with a message, and the
-       native pair is drawn as 10 µm fingers.
+       native pair is drawn as 10 µm fingers. The table sweep checks every length against
+       the same bins, and sweeps the native device only at 0.55, 0.7 and 0.9 µm.
      - ``tests/test_sizes.py`` (native length 1.0 µm, a 120 µm finger, and 160 µm in four
-       fingers that is accepted)
+       fingers that is accepted); ``tests/test_tables.py`` (a native sweep at 1.2 µm is
+       refused)
    * - R10
      - The allowed open items copied whole as the pending list fail the run.
      - blocks CI
@@ -94,8 +96,14 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
    * - R11
      - table_id_microamps is invisible to use case 1 as first planned.
      - blocks sign-off
-     - Not built yet, it belongs to the device tables and their loader.
-     - none yet (``tubrel:faults:table_id_microamps``)
+     - Planted as worded: a patch makes the table writer put microamperes in the ID column
+       under a header that still names amperes, and rebuilds the native table at tt_0c. The
+       unchanged loader refuses it, because the steepest gm/ID of a sweep must lie between
+       1/(4 UT) and 1/UT. Use case 1 also holds one absolute drain current, nfet_01v8_lvt at
+       W/L = 5/1 and VGS = VDS = 0.6 V, within 5 % of a direct operating point (+1.7 % at
+       tt_0c, -0.8 % at tt_50c).
+     - ``[[fault]] table_id_microamps``, caught by ``tests/test_usecase1.py`` with the
+       loader's message "column id is not in amperes"
    * - R12
      - tail_mirror_2x planted in the netlist template only leaves the layout clean.
      - blocks sign-off
@@ -111,10 +119,12 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
    * - R14
      - Tubrel's own ngspice runs without signoff's start-up lines pick other model bins.
      - degrades margin at ss_0c
-     - ``tubrel/spice.py`` gives every run folder signoff's start-up lines. The native
-       run-and-refusal test and the comparison with ``signoff sim`` come with the device
-       tables.
-     - ``tests/test_mismatch.py`` runs through ``tubrel/spice.py``; the rest none yet
+     - ``tubrel/spice.py`` gives every run folder signoff's start-up lines, and the device
+       tables are swept as single 10 µm fingers, the finger width that the layout draws.
+     - ``tests/test_tables.py``: a native device of 160 µm in four fingers runs and one of
+       1.2 µm in four fingers is refused by ngspice; the ``headroom`` bench at ss_0c on the
+       schematic agrees with ``signoff sim`` within 1 mV at every node voltage that its summary
+       line shows
    * - S1
      - No check applies mismatch to the gain error or THD, so parts can miss limits that
        every nominal row passes. At ff_0c the plan's probe left 0.12 dB, about 0.45 mV of
