@@ -62,7 +62,7 @@ def test_a_sweep_that_is_not_in_the_table_fails():
         design.Curve.from_table(synthetic_table(), 3, 0.2, 0)
 
 
-def test_intrinsic_gain_and_transit_frequency_by_hand():
+def test_intrinsic_gain_and_transit_frequency_against_a_hand_calculation():
     # gm/ID = 25 /V with VA = 8 V gives A0 = 200; 10 uS into 1 pF gives 1.59 MHz
     assert design.intrinsic_gain(25, 8) == pytest.approx(200)
     assert design.transit_frequency(10e-6, 1e-12) == pytest.approx(1.5915e6, rel=1e-4)

@@ -44,7 +44,7 @@ def test_slope_factor_refuses_bad_input(vgs, drain, message):
         ekv.slope_factor(vgs, drain, 27)
 
 
-def test_specific_current_and_inversion_coefficient_by_hand():
+def test_specific_current_and_inversion_coefficient_against_a_hand_calculation():
     # n = 1.3, beta = 100 uA/V2 at 27 C: IS = 2 * 1.3 * 1e-4 * 0.025865^2 = 173.9 nA
     current = ekv.specific_current(1.3, 1e-4, UT_27C)
     assert current == pytest.approx(173.94e-9, rel=1e-3)
