@@ -11,7 +11,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
-import numpy
 
 from tubrel import acceptance, ekv, tables
 
@@ -31,12 +30,6 @@ LEVELS = (0.01, 0.1)
 MARKED = (0.01, 0.1, 1, 10)
 
 
-def sweep_of(table, length):
-    data = table.data
-    chosen = data[numpy.isclose(data["l"], length) & numpy.isclose(data["vds"], VDS) & numpy.isclose(data["vsb"], VSB)]
-    return chosen.sort_values("vgs")
-
-
 def study(device, corner):
     """The design curve of one corner and the figures that the tables report."""
     length = LENGTHS[device]
@@ -45,7 +38,7 @@ def study(device, corner):
     ut = ekv.thermal_voltage(table.temp)
     limit = ekv.weak_inversion_gm_id(n, ut)
 
-    sweep = sweep_of(table, length)
+    sweep = table.sweep(length, VDS, VSB)
     peak = int((sweep["gm"] / sweep["id"]).to_numpy().argmax())
     body = 1 + sweep["gmb"].iloc[peak] / sweep["gm"].iloc[peak]
 

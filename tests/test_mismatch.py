@@ -9,7 +9,7 @@ import pytest
 from tubrel import mismatch, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+LIBRARY = spice.library()
 
 
 def section(name):

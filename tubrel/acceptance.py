@@ -70,10 +70,8 @@ def sizing_points(corner_names, count=10):
 
 def curve_and_slope(table, length, vds, vsb):
     """The design curve of one sweep, its slope factor and its specific current per square."""
-    data = table.data
-    sweep = data[numpy.isclose(data["l"], length) & numpy.isclose(data["vds"], vds) & numpy.isclose(data["vsb"], vsb)]
-    sweep = sweep.sort_values("vgs")
     curve = design.Curve.from_table(table, length, vds, vsb)
+    sweep = table.sweep(length, vds, vsb)
     n = ekv.slope_factor(sweep["vgs"], sweep["id"], table.temp)
     ut = ekv.thermal_voltage(table.temp)
     per_square = ekv.specific_current_per_square(curve.density, curve.gm_id, n, ut)
@@ -200,9 +198,8 @@ def absolute_deck(corner):
 def absolute_current(table, corner, folder):
     """The table's ID scaled to W = 5 um against a direct operating point, as (table, direct)."""
     point = ABSOLUTE_POINT
-    data = table.data
-    row = data[numpy.isclose(data["l"], point["l"]) & numpy.isclose(data["vds"], point["vds"])
-               & numpy.isclose(data["vsb"], 0) & numpy.isclose(data["vgs"], point["vgs"])]
+    sweep = table.sweep(point["l"], point["vds"], 0)
+    row = sweep[numpy.isclose(sweep["vgs"], point["vgs"])]
     if len(row) != 1:
         raise AcceptanceError(f"{table.path}: no single row at l {point['l']}, vds {point['vds']}, vgs {point['vgs']}")
     from_table = float(row["id"].iloc[0]) * point["w"] / table.finger_um

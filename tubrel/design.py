@@ -33,14 +33,13 @@ class Curve:
 
     @classmethod
     def from_table(cls, table, length, vds, vsb):
-        data = table.data
-        chosen = data[numpy.isclose(data["l"], length) & numpy.isclose(data["vds"], vds) & numpy.isclose(data["vsb"], vsb)]
+        chosen = table.sweep(length, vds, vsb)
         if chosen.empty:
+            data = table.data
             grid = ", ".join(f"{value:g}" for value in sorted(data["l"].unique()))
             raise DesignError(f"{table.path}: no sweep at l {length:g} um, vds {vds:g} V, vsb {vsb:g} V "
                               f"(lengths {grid}; vds {', '.join(f'{v:g}' for v in sorted(data['vds'].unique()))}; "
                               f"vsb {', '.join(f'{v:g}' for v in sorted(data['vsb'].unique()))})")
-        chosen = chosen.sort_values("vgs")
         ratio = (chosen["gm"] / chosen["id"]).to_numpy()
         start = int(ratio.argmax())
         rows = chosen.iloc[start:]

@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import numpy
 import pandas
 
 from . import sizes, spice
@@ -72,6 +73,12 @@ class Table:
     temp: float
     finger_um: float
     data: pandas.DataFrame
+
+    def sweep(self, length, vds, vsb):
+        """The rows of one sweep by rising VGS, or none where the table has no such sweep."""
+        data = self.data
+        chosen = data[numpy.isclose(data["l"], length) & numpy.isclose(data["vds"], vds) & numpy.isclose(data["vsb"], vsb)]
+        return chosen.sort_values("vgs")
 
 
 def corners(limits=LIMITS):
