@@ -135,6 +135,7 @@ def gm_at_current(path, sign, drain):
 
 def simulate(prediction, corner, folder):
     point = prediction.point
+    (Path(folder) / "point.txt").unlink(missing_ok=True)
     spice.run(point_deck(point, corner, prediction.vgs), folder)
     return gm_at_current(Path(folder) / "point.txt", tables.POLARITY[point.device], prediction.drain)
 

@@ -23,7 +23,7 @@ import jinja2
 import numpy
 import pandas
 
-from . import sizes, spice
+from . import ekv, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "tables"
@@ -260,7 +260,7 @@ def parse_header(path, lines):
 
 def check_amperes(path, data, temp):
     """ID must be in amperes: the steepest gm/ID of every sweep lies between 1/(4 UT) and 1/UT."""
-    thermal = 8.617333262e-5 * (temp + 273.15)
+    thermal = ekv.thermal_voltage(temp)
     for (length, vds, vsb), group in data.groupby(["l", "vds", "vsb"]):
         steepest = (group["gm"] / group["id"]).max()
         if not 0.25 / thermal <= steepest <= 1 / thermal:
