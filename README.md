@@ -45,8 +45,8 @@ The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PD
 | `templates/cells/` | Jinja2 templates of the SPICE cells |
 | `templates/tables/` | the Jinja2 template of the device sweep deck |
 | `cells/` | the rendered netlist, committed |
-| `benches/` | ngspice testbenches: `supply`, `gain`, and `headroom` and `bump` for characterisation |
+| `benches/` | ngspice testbenches: `supply`, `gain`, `thd`, `noise`, `psrr` and `offset` for the specification, and `headroom`, `bump` and `noise_devices` for characterisation on the schematic |
 | `signoff/` | sign-off configuration, limits and the pending list |
-| `tubrel/` | the Python package: sizes loader, netlist renderer, layout generator, device tables, EKV and gm/ID design functions, use case 1, the mismatch bench and command line |
+| `tubrel/` | the Python package: sizes loader, netlist renderer, layout generator, device tables, EKV and gm/ID design functions, use case 1, the THD and noise post scripts of the benches, the mismatch bench and command line |
 | `tests/` | pytest tests, with the device tables in `tests/cases/tables/` and the planted faults in `tests/faults/` |
 | `doc/` | `results.md` (figures at every corner), `design_review.rst` (review findings and their coverage) and `gmid.md` (the device study, with its plots and their generator `gmid_figures.py`) |
