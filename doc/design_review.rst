@@ -48,10 +48,16 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
      - Noise at maximum gain. Every mirror device of a symmetrical cell passes its full
        shot noise, so the pair-only budget was 30 % low.
      - blocks input_noise margin
-     - Not built yet. The noise bench and its per-device contributions come with the
-       benches for THD, noise, PSRR and offset. The PMOS mirrors are 700 µm² each, more
-       than the four to eight times the draft's area that the plan asks for.
-     - none yet (``vga:spec:input_noise`` is pending)
+     - I1 is 3.5 µA and I2 0.35 µA at maximum gain, and the PMOS mirrors are 700 µm²
+       each, more than the four to eight times the draft's area that the plan asks for. After
+       extraction the noise reads 10.07 to 12.41 µVrms. At the 50 °C corners OTA1's NMOS
+       output mirror gives the most, 5.3 to 5.5 µV from each of its two devices and nearly
+       all of it shot noise. OTA1's degeneration diodes, input devices and PMOS mirrors
+       follow at 2.9 to 3.3 µV each.
+     - ``noise`` bench at six corners on the extracted layout (row input_noise);
+       ``noise_devices`` bench at tt_50c, ss_50c and ff_50c on the schematic, in
+       ``doc/results.md``; ``tests/test_measure.py`` (integration against a hand
+       calculation and against three narrower .noise runs)
    * - R5
      - Bandwidth prediction from Gm2 alone was 31 % low, because Go adds to Gm2.
      - blocks use case 2
@@ -60,9 +66,13 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
    * - R6
      - Offset and area. A Pelgrom estimate gives 5.5 mV offset sigma for the draft sizes.
      - stretch rows offset_sigma and area
-     - Offset bench not built yet. The area is measured, 63,502 µm² against the 40,000 µm²
-       stretch row, because the mismatch rows of S1 needed larger mirrors and tails.
-     - area: ``signoff run`` stretch row; offset: none yet
+     - No device was upsized for the offset. Over 40 fixed-seed samples of the extracted
+       layout the sigma is 0.92 mV at tt_0c, 0.95 mV at tt_50c and 0.96 mV at ss_50c, against
+       the 2 mV stretch row, and the bandwidth at ss_50c stays 81.1 kHz. The area is 63,502 µm²
+       against the 40,000 µm² stretch row, because the mismatch rows of S1 needed larger
+       mirrors and tails.
+     - offset_sigma stretch row at tt_0c; ``signoff sim signoff/vga.toml offset --samples 40``
+       at tt_50c and ss_50c; bandwidth row at ss_50c; area stretch row
    * - R7
      - Bump ratio. A bump pair in another model bin gives an effective ratio of 1.2
        instead of 2.
@@ -136,4 +146,4 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        waits for the thd bench.
      - ``mismatch`` bench: 40 fixed-seed samples of the extracted VGA at every corner, rows
        gain_error_r1_mismatch, gain_error_r3p16_mismatch and gain_error_r10_mismatch;
-       THD none yet (``vga:spec:thd``)
+       THD over mismatch none yet (``vga:spec:thd`` is pending)

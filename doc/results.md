@@ -8,11 +8,12 @@ cascode and sees the same small VDS as its partner. The cascode gates come from 
 cell, where each gate is a diode over a narrow device in triode, fed from the iin2 reference.
 The bank references and tails are 40/12 units, with OTA1's tail units drawn 1.5 % wider.
 
-All figures below come from runs of commit 094a5bc, and the sizes have not changed since.
-The sign-off figures are from `signoff run signoff/vga.toml` on the extracted layout
-(Magic, parasitic capacitance), as written to `build/signoff/vga/spec/values.csv`. The
-headroom and bump figures are from `signoff sim signoff/vga.toml headroom --schematic` and
-`... bump --schematic`.
+The sizes have not changed since commit 094a5bc, and the figures of the gain, supply and
+mismatch benches below were first taken there. Every figure in this file was taken again by
+`signoff run signoff/vga.toml` on the tree of commit bb5d01a, which added the thd, noise, psrr
+and offset benches, and the gain and supply figures came out unchanged. The sign-off figures are from the extracted layout (Magic, parasitic
+capacitance), as written to `build/signoff/vga/spec/values.csv`. Figures marked as schematic
+come from `signoff sim signoff/vga.toml BENCH --schematic --corner CORNER` on the same tree.
 
 ## Specification rows after extraction
 
@@ -24,13 +25,77 @@ headroom and bump figures are from `signoff sim signoff/vga.toml headroom --sche
 | gain_error_r3p16 (dB) | ±1 | +0.09 | +0.09 | +0.09 | +0.10 | +0.09 | +0.08 |
 | gain_error_r10 (dB) | ±1 | -0.53 | -0.45 | -0.55 | -0.44 | -0.50 | -0.53 |
 | bandwidth (kHz) | ≥ 20 | 94.4 | 83.0 | 92.1 | 81.1 | 96.4 | 85.3 |
-| thd | ≤ 1 % | no bench yet | | | | | |
-| input_noise | ≤ 20 µVrms | no bench yet | | | | | |
+| thd (%) | ≤ 1 | 2.02 | 1.25 | 2.05 | 1.29 | 1.97 | 1.19 |
+| input_noise (µVrms) | ≤ 20 | 10.23 | 12.24 | 10.42 | 12.41 | 10.07 | 12.12 |
+| psrr at I1/I2 = 1, stretch (dB) | ≥ 50 | 58.5 | 57.5 | 58.5 | 57.6 | 58.4 | 57.5 |
+| psrr at I1/I2 = 10, stretch (dB) | ≥ 50 | 76.9 | 76.1 | 77.0 | 76.2 | 76.7 | 75.8 |
+| offset_sigma, stretch (mV) | ≤ 2 | 0.92 | | | | | |
 | area, stretch (µm²) | ≤ 40,000 | 63,502, missed | | | | | |
-| psrr, offset_sigma (stretch) | | no bench yet | | | | | |
 
-Every binding row that has a bench is met at every corner. The thd and noise rows stay in
-`signoff/pending` until their benches exist.
+Every binding row is met at every corner except thd, which misses by a factor of 1.2 to 2
+and stays in `signoff/pending`. signoff runs the offset row's 40 samples at tt_0c only. The
+same bench at tt_50c and ss_50c (`signoff sim signoff/vga.toml offset --corner CORNER
+--samples 40`, extracted) gave 0.95 and 0.96 mV.
+
+## Distortion
+
+The `thd` bench drives 150 mVpp differential at 1 kHz with I1/I2 = 1, lets the block settle
+for four periods, and records four more at 256 points a period. The post script
+(`python3 -m tubrel.measure thd`) refuses a record that is not a whole number of periods of
+the stated frequency, or that has too few points for ten harmonics, and takes the harmonics
+from exact FFT bins. At tt_0c on the schematic it read 2.0196 %, and ngspice's `fourier` on
+the same waveform read 2.0193 % (`tests/test_measure.py`).
+
+| Corner | tt_0c | tt_50c | ss_0c | ss_50c | ff_0c | ff_50c |
+|---|---|---|---|---|---|---|
+| HD2 (dBc) | -33.9 | -38.1 | -33.8 | -37.8 | -34.1 | -38.5 |
+| HD3 (dBc) | -67.5 | -79.7 | -68.2 | -78.3 | -74.2 | -93.0 |
+
+The distortion is almost all second harmonic. The design review's second simulation traced it
+to the bump pair. It is one series stack, so its current is not even in the differential
+input, and the odd part of that current modulates the sum of the outer arms. OTA1 and OTA2
+each make a second harmonic of this kind, and in the loop the two add instead of cancelling. The cell is not mended yet, so the 40-sample THD row over mismatch
+is not written yet either, because it could only repeat the nominal miss.
+
+The `degeneration_short` fault shorts the degeneration diodes of the three OTA1 cells in the
+netlist and the layout. On a patched copy, `signoff sim signoff/vga.toml thd --corner tt_0c`
+on the extracted layout read 4.69 % against 2.02 % for the healthy block. signoff's faults
+check does not count it as caught, because spec:thd already fails without it, and the row
+`vga:faults:degeneration_short` stays in `signoff/pending` until the healthy block passes.
+
+## Noise
+
+The `noise` bench runs `.noise` from the differential input to `out` at I1/I2 = 10, 20 points
+a decade from 100 Hz to 10 kHz, and the post script (`python3 -m tubrel.measure noise`)
+integrates the input-referred density over exactly that band. It takes the power density as
+a power law between points, which is exact for white and 1/f spans. At tt_0c on the
+schematic it read 10.2324 µVrms. Three narrower `.noise` runs on a linear grid (100 Hz to
+1 kHz, 1 to 3 kHz and 3 to 10 kHz), each integrated by ngspice and added in power, gave
+10.232 µVrms, and ngspice's own total for the full band gave 10.231 µVrms.
+
+The `noise_devices` bench repeats the run with a noise summary, and its post script adds
+each device's contribution in power over the three OTA1 cells. Device names exist only in
+the schematic, so it runs with `--schematic`. Contributions at the 50 °C corners, in µVrms,
+for one device of each matched pair:
+
+| Device | tt_50c | ss_50c | ff_50c | flicker part at tt_50c |
+|---|---|---|---|---|
+| OTA1 NMOS output mirror, copy | 5.38 | 5.46 | 5.32 | 0.60 |
+| OTA1 NMOS output mirror, diode | 5.37 | 5.46 | 5.32 | 0.60 |
+| OTA1 degeneration diode | 3.24 | 3.27 | 3.22 | 0.47 |
+| OTA1 input device | 3.21 | 3.23 | 3.18 | 1.60 |
+| OTA1 PMOS copy | 3.06 | 3.12 | 3.03 | 0.84 |
+| OTA1 PMOS load | 2.94 | 2.99 | 2.89 | 0.80 |
+| all of OTA1 | 11.64 | 11.80 | 11.52 | |
+| all of OTA2 | 3.77 | 3.82 | 3.76 | |
+| bank and bias | 0.21 | 0.21 | 0.21 | |
+| total | 12.24 | 12.40 | 12.12 | 3.05 |
+
+The OTA1 NMOS output mirror gives the most, and nearly all of it is shot noise. Its diode and
+its copy each pass the full 2qI of the arm current to the output whatever their size, as the
+plan expected of every mirror device. The input devices carry the most flicker noise, and
+flicker is about 6 % of the total noise power. The row has 7.6 µV of margin at the worst
+corner (ss_50c).
 
 ## Gain law over mismatch
 
