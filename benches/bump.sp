@@ -12,12 +12,12 @@ xdut vdd 0 inp inn vref out iin1 iin2 vga
 
 .control
 op
-let ota2_bump_ratio = @m.xdut.xota4.xbump_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xota4.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
-let ota1_r1_bump_ratio = @m.xdut.xota1.xbump_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xota1.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
+let ota2_bump_ratio = (@m.xdut.xota4.xbump1_lo.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xota4.xbump2_lo.msky130_fd_pr__nfet_01v8_lvt[id]) / @m.xdut.xota4.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
+let ota1_r1_bump_ratio = (@m.xdut.xota1.xbump1_lo.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xota1.xbump2_lo.msky130_fd_pr__nfet_01v8_lvt[id]) / @m.xdut.xota1.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
 print ota2_bump_ratio ota1_r1_bump_ratio
 alter iin1 dc = 10*0.35e-6/4
 op
-let ota1_r10_bump_ratio = @m.xdut.xota1.xbump_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xota1.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
+let ota1_r10_bump_ratio = (@m.xdut.xota1.xbump1_lo.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xota1.xbump2_lo.msky130_fd_pr__nfet_01v8_lvt[id]) / @m.xdut.xota1.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]
 print ota1_r10_bump_ratio
 .endc
 .end

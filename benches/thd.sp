@@ -3,9 +3,9 @@
 .param ratio=1
 .param frequency=1k
 .param vpp=150m
-.param settle=4
-.param periods=4
-.param points=256
+.param settle=2
+.param periods=2
+.param points=128
 .csparam frequency={frequency}
 .csparam step={1/(frequency*points)}
 .csparam start={settle/frequency}

@@ -11,9 +11,12 @@
 {{ fet("xdeg_p", "sa sa tail vss", s.ota.degeneration) }}
 {{ fet("xdeg_n", "sb sb tail vss", s.ota.degeneration) }}
 
-* bump pair, its current goes to vdd
-{{ fet("xbump_p", "bm sa tail vss", s.ota.bump) }}
-{{ fet("xbump_n", "vdd sb bm vss", s.ota.bump) }}
+* Bump pair, its current goes to vdd. It is two stacks with the gate order swapped, because
+* a single series stack passes a current that is not even in the input and gives HD2.
+{{ fet("xbump1_lo", "bm1 sa tail vss", s.ota.bump) }}
+{{ fet("xbump1_hi", "vdd sb bm1 vss", s.ota.bump) }}
+{{ fet("xbump2_lo", "bm2 sb tail vss", s.ota.bump) }}
+{{ fet("xbump2_hi", "vdd sa bm2 vss", s.ota.bump) }}
 
 * PMOS mirror inputs, cascoded so that every PMOS mirror device sees the same VSD
 {{ fet("xload_p", "ya da vdd vdd", s.ota.pmos_load) }}
