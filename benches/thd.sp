@@ -3,8 +3,8 @@
 .param ratio=1
 .param frequency=1k
 .param vpp=150m
-.param settle=2
-.param periods=2
+.param settle=1
+.param periods=1
 .param points=128
 .csparam frequency={frequency}
 .csparam step={1/(frequency*points)}

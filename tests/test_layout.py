@@ -38,7 +38,7 @@ def test_device_count_follows_sizes(rendered):
     design, read = rendered
     bank = design["bank"]
     expected = (
-        4 * 18
+        4 * 20
         + bank["iin1_reference_units"]
         + bank["iin2_reference_units"]
         + 3 * bank["ota1_tail_units"]

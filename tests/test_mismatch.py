@@ -119,3 +119,21 @@ def test_one_sample_equals_the_kits_mismatch_corner(tmp_path):
 
     assert ours["idd_worst_ua"] == pytest.approx(mismatch.worst(values), abs=1e-4)
     assert abs(values[0] - nominal) > 1e-4
+
+
+# post scripts on each sample
+
+def test_a_post_script_adds_its_figures(tmp_path):
+    text = mismatch.post(f"{sys.executable} -c \"import os; print('thd_pct = 0.4'); print(os.environ['SIGNOFF_DIR'])\"", tmp_path)
+    assert spice.figures(text, ["thd_pct"]) == {"thd_pct": 0.4}
+    assert str(tmp_path) in text
+
+
+def test_a_failing_post_script_fails_with_its_message(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match=r"failed \(measure: .*thd_out\.txt: no such file"):
+        mismatch.post(f"{sys.executable} -m tubrel.measure thd thd_out.txt --frequency 1000", tmp_path)
+
+
+def test_a_missing_post_program_fails(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match=r"nokit_post"):
+        mismatch.post("nokit_post --frequency 1000", tmp_path)

@@ -132,6 +132,13 @@ def integrate(frequencies, densities, low, high):
     return math.sqrt(total)
 
 
+def number(word, line, source):
+    try:
+        return float(word)
+    except ValueError:
+        raise MeasureError(f"{source}: '{line.strip()}' is not a number") from None
+
+
 def contributions(text, source="run.log"):
     """Each device's integrated input-referred noise and its flicker part from a .noise summary,
     and the total, all in V rms."""
@@ -141,18 +148,11 @@ def contributions(text, source="run.log"):
     for line in text.splitlines():
         match = CONTRIBUTION.match(line.strip())
         if match:
-            try:
-                value = float(match.group(3))
-            except ValueError:
-                raise MeasureError(f"{source}: '{line.strip()}' is not a number") from None
-            (flicker if match.group(2) else devices)[match.group(1)] = value
+            (flicker if match.group(2) else devices)[match.group(1)] = number(match.group(3), line, source)
             continue
         match = TOTAL.match(line.strip())
         if match:
-            try:
-                total = float(match.group(1))
-            except ValueError:
-                raise MeasureError(f"{source}: '{line.strip()}' is not a number") from None
+            total = number(match.group(1), line, source)
     if total is None:
         raise MeasureError(f"{source}: no inoise_total printed")
     if not devices:

@@ -8,7 +8,9 @@ the header, run the deck once a seed, and print the worst and the spread of each
 import argparse
 import os
 import re
+import shlex
 import statistics
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -41,6 +43,21 @@ def sample_deck(deck, header, netlist, seed):
     return f"{lines[0]} (mismatch sample {seed})\n{with_mismatch(header, seed)}\n.include \"{netlist}\"\n{body}\n"
 
 
+def post(command, sample, timeout=300):
+    """Runs a bench's post script on one sample's folder, as signoff runs it, and returns what it printed."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(sample))
+    try:
+        result = subprocess.run(shlex.split(command), env=environment, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise MismatchError(f"post script '{command}': {error.strerror}") from error
+    except subprocess.TimeoutExpired as error:
+        raise MismatchError(f"{sample}: post script '{command}' ran past {timeout} s") from error
+    if result.returncode != 0:
+        reason = (result.stderr.strip().splitlines() or [f"exit {result.returncode}"])[-1]
+        raise MismatchError(f"{sample}: post script '{command}' failed ({reason})")
+    return result.stdout
+
+
 def worst(values):
     """The value farthest from zero; the earlier one wins a tie."""
     if not values:
@@ -71,6 +88,7 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--figure", action="append", required=True)
+    parser.add_argument("--post", help="a post script to run in each sample's folder, as signoff runs a bench's post")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
 
@@ -91,7 +109,10 @@ def main(argv=None):
         deck = Path(arguments.deck).read_text()
 
         def one(seed):
-            text = spice.run(sample_deck(deck, header, netlist, seed), folder / f"sample_{seed}")
+            sample = folder / f"sample_{seed}"
+            text = spice.run(sample_deck(deck, header, netlist, seed), sample)
+            if arguments.post:
+                text += post(arguments.post, sample)
             return spice.figures(text, arguments.figure, f"mismatch sample {seed}")
 
         with ThreadPoolExecutor(max(1, arguments.workers)) as pool:

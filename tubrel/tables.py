@@ -30,8 +30,9 @@ TEMPLATES = ROOT / "templates" / "tables"
 LIMITS = ROOT / "signoff" / "vga.limits.toml"
 OUTPUT = ROOT / "tests" / "cases" / "tables"
 
-# The VGA draws every device in 10 um fingers, but for the two triode bias devices and
-# OTA1's tail units, which are 1.5 % wider.
+# The VGA draws most devices in 10 um fingers. The exceptions are the two triode bias devices,
+# OTA1's tail units (1.5 % wider) and the 40 um fingers of the degeneration, bump and PMOS load
+# devices, which lie in the same model bin as a 10 um finger.
 FINGER_UM = 10
 
 LENGTHS = {
