@@ -49,7 +49,7 @@ def test_every_device_and_corner_has_a_table():
             assert len(table.data) == expected
 
 
-@pytest.mark.xfail(strict=True, reason="the degeneration, bump and PMOS load devices are drawn in 40 um fingers, "
+@pytest.mark.xfail(strict=True, reason="the degeneration diodes and bump devices are drawn in 40 um fingers, "
                    "which keeps the extracted netlist small enough for the mismatch runs; the tables stay at 10 um")
 def test_tables_are_swept_at_the_layouts_finger_width():
     design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
@@ -64,16 +64,11 @@ def test_a_forty_micron_finger_has_the_gm_over_id_of_four_ten_micron_fingers(tmp
             "vd1 d1 0 0.3\nvd2 d2 0 0.3\nvg g 0 0.3\n"
             "xa d1 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.75 nf=4\n"
             "xb d2 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.75 nf=1\n"
-            "vp1 p1 0 0.9\nvp2 p2 0 0.9\nvpg pg 0 0.7\nvs s 0 1.2\n"
-            "xc p1 pg s s sky130_fd_pr__pfet_01v8_lvt w=40 l=3.5 nf=4\n"
-            "xe p2 pg s s sky130_fd_pr__pfet_01v8_lvt w=40 l=3.5 nf=1\n"
             ".control\nop\n"
-            "let n_ratio = (@m.xb.msky130_fd_pr__nfet_01v8_lvt[gm]/i(vd2))/(@m.xa.msky130_fd_pr__nfet_01v8_lvt[gm]/i(vd1))\n"
-            "let p_ratio = (@m.xe.msky130_fd_pr__pfet_01v8_lvt[gm]/i(vp2))/(@m.xc.msky130_fd_pr__pfet_01v8_lvt[gm]/i(vp1))\n"
-            "print n_ratio p_ratio\n.endc\n.end\n")
-    ratios = spice.figures(spice.run(deck, tmp_path), ["n_ratio", "p_ratio"])
-    assert ratios["n_ratio"] == pytest.approx(1, abs=0.01)
-    assert ratios["p_ratio"] == pytest.approx(1, abs=0.01)
+            "let gm_id_ratio = (@m.xb.msky130_fd_pr__nfet_01v8_lvt[gm]/i(vd2))/(@m.xa.msky130_fd_pr__nfet_01v8_lvt[gm]/i(vd1))\n"
+            "print gm_id_ratio\n.endc\n.end\n")
+    ratio = spice.figures(spice.run(deck, tmp_path), ["gm_id_ratio"])["gm_id_ratio"]
+    assert ratio == pytest.approx(1, abs=0.01)
 
 
 def test_a_rebuilt_subset_equals_the_committed_tables(tmp_path):

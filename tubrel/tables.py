@@ -31,7 +31,7 @@ LIMITS = ROOT / "signoff" / "vga.limits.toml"
 OUTPUT = ROOT / "tests" / "cases" / "tables"
 
 # The VGA draws most devices in 10 um fingers. The exceptions are the two triode bias devices,
-# OTA1's tail units (1.5 % wider) and the 40 um fingers of the degeneration, bump and PMOS load
+# OTA1's tail units (1.5 % wider) and the 40 um fingers of the degeneration diodes and bump
 # devices, which lie in the same model bin as a 10 um finger.
 FINGER_UM = 10
 
