@@ -1,8 +1,9 @@
 Design review of the VGA
 ========================
 
-The plan's design review found fourteen faults (R1 to R14), and a second review added one
-case (S1). This table keeps each of them with the fix we built and the test or run that
+The plan's design review found fourteen faults (R1 to R14). A second review added the mismatch
+case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
+random draw that no row caught are kept as F1 and F2. This table keeps each of them with the fix we built and the test or run that
 covers it. A finding whose part is not built yet names the part, and the row
 ``tubrel:review:table`` stays in ``signoff/pending`` until every finding has a test or a run.
 Figures quoted here come from the sign-off run described in ``doc/results.md``.
@@ -59,7 +60,8 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        ``doc/results.md``; ``tests/test_measure.py`` (integration against a hand
        calculation and against three narrower .noise runs)
    * - R5
-     - Bandwidth prediction from Gm2 alone was 31 % low, because Go adds to Gm2.
+     - Bandwidth prediction from Gm2 alone was 31 % low, because Go adds to Gm2. S4 corrects
+       the cause for the cascoded cell.
      - blocks use case 2
      - Not built yet, it belongs to ``tubrel size``.
      - none yet (``tubrel:size:bandwidth_prediction``)
@@ -130,7 +132,11 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
      - Tubrel's own ngspice runs without signoff's start-up lines pick other model bins.
      - degrades margin at ss_0c
      - ``tubrel/spice.py`` gives every run folder signoff's start-up lines, and the device
-       tables are swept as single 10 µm fingers, the finger width that the layout draws.
+       tables are swept as single 10 µm fingers. The layout draws 10 µm fingers, except for the
+       degeneration diodes and bump devices, whose 40 µm fingers keep the extracted netlist
+       small enough for the mismatch runs. Both widths fall in the same model bin (fingers
+       from 7 µm up at L = 0.75 µm), and gm/ID differs by 0.01 % (weak inversion) to 0.05 %
+       between one 40 µm finger and four 10 µm fingers.
      - ``tests/test_tables.py``: a native device of 160 µm in four fingers runs and one of
        1.2 µm in four fingers is refused by ngspice; the ``headroom`` bench at ss_0c on the
        schematic agrees with ``signoff sim`` within 1 mV at every node voltage that its summary
@@ -141,9 +147,77 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        mirror threshold difference.
      - blocks the gain error rows over mismatch
      - The case held. Our first cut, with 10/4 mirror units, read a sigma of 0.27 dB in
-       40 schematic samples at tt_0c, with samples at +1.24 dB and -1.38 dB. The mirror bank units are now 40/12, the PMOS mirrors
-       200/3.5 and the NMOS mirrors 120/6, and the gain law was centered (R1). The THD part
-       waits for the thd bench.
+       40 schematic samples at tt_0c, with samples at +1.24 dB and -1.38 dB. The mirror bank
+       units are now 40/12 and the NMOS mirrors 120/6, and the gain law was centered (R1).
+       THD is held in every sample as well (S2).
      - ``mismatch`` bench: 40 fixed-seed samples of the extracted VGA at every corner, rows
        gain_error_r1_mismatch, gain_error_r3p16_mismatch and gain_error_r10_mismatch;
-       THD over mismatch none yet (``vga:spec:thd`` is pending)
+       ``mismatch_thd`` bench, row thd_mismatch
+   * - S2
+     - THD at 0 dB, 150 mVpp, was 1.19 to 2.05 % after extraction, nearly all second harmonic.
+       The single bump stack passes a current that is not even in the input, and OTA1's and
+       OTA2's second harmonics add.
+     - blocks thd at every corner, and degeneration_short could prove nothing
+     - The bump pair is two stacks of the same devices with the gate order swapped. A reviewer
+       who had no part in the change ran it on the schematic. The odd part of the bump current
+       fell from 1.4 nA (3.5 % of the bump current at 75 mV) to the numerical floor, the
+       operating points and gain law did not move, start-up was clean, and LVS and DRC
+       passed. The reviewer also found that a 10 % width error in one bump device moves THD
+       by up to 0.4 percentage points, that the remaining THD is still mostly second harmonic
+       from a source not traced yet, and that the two stacks sit common-centroid in their
+       row only because of the template's line order. After extraction THD is 0.39 to 0.47 %,
+       and the worst of 40 mismatch samples at any corner is 0.64 %.
+     - ``thd`` bench at six corners on the extracted layout; ``mismatch_thd`` bench, row
+       thd_mismatch; ``[[fault]] degeneration_short`` and ``[[fault]] bump_device_wide``,
+       caught by spec:thd
+   * - S3
+     - Crossings. The gain error at I1/I2 = 10 was -1.35 dB at sf_0c after extraction and
+       -1.02 dB at ss_0c with 1.08 V, and at sf_0c with 1.08 V the block collapsed. OTA1's
+       pair drain sits one PMOS VSG below vdd, and the kit's sf section has the slowest lvt
+       PMOS, so the pair VDS fell to 56 mV.
+     - blocks the crossings that the specification's ranges allow
+     - The input pair is 50/0.9 instead of 100/0.9, so its VGS rises and its source sits
+       lower. The PMOS loads and copies are 400/3.5 instead of 200/3.5, so their VSG falls.
+       The degeneration diodes and bump devices are 800/0.75 instead of 200/1.5, which gives
+       the tail its VDS back. OTA1's pair VDS at sf_0c and I1/I2 = 10 rose from 56 to 101 mV
+       on the schematic. Every crossing row now holds within 0.68 dB after extraction. sf_0c at
+       1.08 V stays open at -5.4 dB. The only sizes found that hold it (a 10/0.9 pair and
+       PMOS loads of 1600/3.5) read -0.86 dB there after extraction and met every binding
+       row. That layout drew the PMOS loads in 40 µm fingers, which fail the latch-up rule
+       LU.3, and it left 0.06 dB on the gain error rows over mismatch at ff_0c, an offset
+       sigma of 2.17 mV (over its stretch row) and 57 kHz of bandwidth. We kept the margin
+       at the binding corners and left this point open.
+     - ``crossings`` bench, rows crossing_gain_error_r1, crossing_gain_error_r3p16,
+       crossing_gain_error_r10, crossing_gain_range and crossing_bandwidth, on the extracted
+       layout; sf_0c at 1.08 V is listed under ``tubrel:corners:crossings``
+   * - S4
+     - R5's cause was wrong for the cascoded cell. Go is only about 0.5 % of Gm2, and the
+       single-pole Gm2/(2π·5 pF) comes out about 45 % below the simulated bandwidth, because
+       OTA2's mirror poles add about -27° of phase at 50 kHz.
+     - blocks the bandwidth prediction of use case 2
+     - Not built yet. ``tubrel size`` must predict with OTA2's mirror poles included.
+     - none yet (``tubrel:size:bandwidth_prediction``)
+   * - S5
+     - Layout matching. Matched devices sit far apart, and the bank units are placed in netlist
+       order. The kit's mismatch models have no gradients, so sign-off cannot see it.
+     - degrades the gain law on silicon; stretch row area
+     - Not built yet. The area grew to 118,959 µm² with the S3 sizes, against the 40,000 µm²
+       stretch row.
+     - none yet (``tubrel:layout:common_centroid``)
+   * - F1
+     - The cascode gate vcp shorted to inp. Every binding row was still met, but the input
+       drew 33 nA (tt_0c) to 74 nA (ss_0c), and the PMOS loads kept only about 96 mV of VSD at
+       ss_0c.
+     - a broken part that passes every row of the specification
+     - A row of our own holds the DC input current at either end of the control range under
+       1 nA. The healthy block reads 0 nA at every corner, since no gate current is modelled,
+       and the fault draws 18.6 to 107 nA after extraction.
+     - ``input`` bench, row input_current; ``[[fault]] vcp_short``, caught by
+       spec:input_current
+   * - F2
+     - One bump device drawn twice as wide read 3.9 % THD, which the thd row could not tell
+       from the healthy block's 2 %.
+     - a broken part hidden by the THD miss
+     - With S2 mended the healthy block reads at most 0.47 %, and the same fault on the split
+       cell (the lower device of the first stack doubled) reads 2.42 to 2.55 %.
+     - ``[[fault]] bump_device_wide``, caught by spec:thd
