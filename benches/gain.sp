@@ -1,5 +1,6 @@
 * VGA gain law and bandwidth at I1/I2 = 0.5, 1, 3.16 and 10, into 5 pF
 .param i2=0.35u
+.csparam iref={i2/4}
 
 vdd vdd 0 {vdd}
 vref vref 0 0.55
@@ -11,7 +12,6 @@ cload out 0 5p
 xdut vdd 0 inp inn vref out iin1 iin2 vga
 
 .control
-let iref = 0.35e-6/4
 
 * minimum gain
 alter iin1 dc = 0.5*iref

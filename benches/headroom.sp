@@ -1,5 +1,6 @@
 * VGA stack headroom: node voltages of OTA1 cell 1 and OTA2 at I1/I2 = 0.5 and 10
 .param i2=0.35u
+.csparam iref={i2/4}
 
 vdd vdd 0 {vdd}
 vref vref 0 0.55
@@ -14,9 +15,9 @@ xdut vdd 0 inp inn vref out iin1 iin2 vga
 foreach ratio 0p5 10
   strcmp low $ratio 0p5
   if $low = 0
-    alter iin1 dc = 0.5*0.35e-6/4
+    alter iin1 dc = 0.5*iref
   else
-    alter iin1 dc = 10*0.35e-6/4
+    alter iin1 dc = 10*iref
   end
   op
 

@@ -1,5 +1,6 @@
 * VGA DC input current at the two ends of the control range
 .param i2=0.35u
+.csparam iref={i2/4}
 
 vdd vdd 0 {vdd}
 vref vref 0 0.55
@@ -18,7 +19,7 @@ let low_n = abs(i(vinn))
 let low = (low_p + low_n + abs(low_p - low_n))/2
 set low = $&low
 
-alter iin1 dc = 10*0.35e-6/4
+alter iin1 dc = 10*iref
 op
 let high_p = abs(i(vinp))
 let high_n = abs(i(vinn))

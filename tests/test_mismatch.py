@@ -58,6 +58,17 @@ def test_mismatch_switch_and_seed_are_set():
     assert "seed=1 " not in text
 
 
+def test_a_header_without_a_seed_line_gets_one():
+    text = mismatch.with_mismatch(".param MC_MM_SWITCH=0\n.temp 0\n", 7)
+    assert text.rstrip().endswith(".option seed=7")
+    assert text.count(".option seed") == 1
+
+
+def test_a_tie_in_worst_keeps_the_earlier_sample():
+    assert mismatch.worst([0.8, -0.8]) == 0.8
+    assert mismatch.worst([-0.8, 0.8]) == -0.8
+
+
 def test_a_header_without_the_switch_fails():
     with pytest.raises(mismatch.MismatchError, match="MC_MM_SWITCH"):
         mismatch.with_mismatch(".include models.spice\n", 1)
@@ -95,6 +106,16 @@ def test_a_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--samples", "1"]) == 1
+
+
+def test_zero_samples_fail(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/vga.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--samples", "0"]) == 1
+    assert "--samples 0 is not a positive count" in capsys.readouterr().err
 
 
 # second simulation: the kit's own mismatch section with the same seed

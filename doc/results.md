@@ -231,17 +231,15 @@ the one point open.
 
 ## How the design got here
 
-These steps were taken in exploratory schematic runs outside the repository, except where a
-command is named. The plan's probe sizes, with simple mirrors, met the nominal rows with little margin
-(-0.94 dB at I1/I2 = 10, ss_0c) and gave a gain error sigma of 0.27 dB over mismatch
-(`signoff sim signoff/vga.toml gain --schematic --corner tt_0c --samples 40`). With
-ideal mirrors in place of the PMOS and NMOS mirrors, one cell's gm/I error across its current
-range fell from +0.57/-0.79 dB to +0.21/-0.37 dB, so more than half of the gain law error came
-from mirror copies at another VDS than their diodes. The low-voltage cascode mirrors took it
-out and also removed the systematic offset (the output had sat 30 to 90 mV below `vref` at
-maximum gain). Wider and longer mirror and bank devices brought the spread down from 0.27 dB
-to 0.12 dB, and the 1.5 % wider OTA1 tail units centered the law between the two ends. The
-split bump pair then mended THD, and the headroom sizes above mended the crossings.
+The plan's probe sizes, with simple mirrors, gave a gain error sigma of 0.27 dB over mismatch
+(`signoff sim signoff/vga.toml gain --schematic --corner tt_0c --samples 40` at that time).
+Exploratory schematic runs outside the repository, whose figures are not kept here, then
+replaced the PMOS and NMOS mirrors by ideal ones and found that more than half of the gain law
+error came from mirror copies at another VDS than their diodes. The low-voltage cascode
+mirrors took it out and also removed a systematic offset of the output at maximum gain. Wider
+and longer mirror and bank devices narrowed the spread over mismatch, and the 1.5 % wider
+OTA1 tail units centered the law between the two ends. The split bump pair then mended THD,
+and the headroom sizes above mended the crossings.
 
 The degeneration diodes and bump devices are drawn in 40 µm fingers. In 10 µm fingers the
 extracted netlist held 2,846 transistors, and a sign-off run of that layout, stopped after 12
