@@ -33,18 +33,37 @@ def test_refuses_missing_file(tmp_path):
         sizes.load(tmp_path / "absent.yaml")
 
 
-def test_refuses_garbled_yaml(tmp_path):
+def test_refuses_garbled_yaml_at_its_line_and_column(tmp_path):
     path = tmp_path / "garbled.yaml"
-    path.write_text("ota:\n  pair: {device: nfet_01v8_lvt, w: [10\n")
-    with pytest.raises(sizes.SizesError, match=r"garbled\.yaml: not readable as YAML"):
+    path.write_text("kit: sky130\nota:\n  pair: {device: nfet_01v8_lvt, w: 10]\n")
+    with pytest.raises(sizes.SizesError, match=r"garbled\.yaml:3:38: not readable as YAML \(expected ',' or '\}'"):
+        sizes.load(path)
+
+
+def test_refuses_a_control_character_at_its_line_and_column(tmp_path):
+    path = tmp_path / "control.yaml"
+    path.write_text("kit: sky130\ncell: v\x01ga\n")
+    with pytest.raises(sizes.SizesError, match=r"control\.yaml:2:8: not readable as YAML \(special characters"):
+        sizes.load(path)
+
+
+def test_refuses_a_key_given_twice(tmp_path):
+    path = tmp_path / "twice.yaml"
+    path.write_text(COMMITTED.read_text().replace("  unit:", "  ota2_tail_units: 8\n  unit:", 1))
+    with pytest.raises(sizes.SizesError, match=r"twice\.yaml:\d+:3: not readable as YAML \(key 'ota2_tail_units' is given twice\)"):
         sizes.load(path)
 
 
 def test_refuses_a_file_that_is_not_text(tmp_path):
     path = tmp_path / "binary.yaml"
     path.write_bytes(b"kit: \xff\xfe sky130\n")
-    with pytest.raises(sizes.SizesError, match=r"binary\.yaml: not readable as YAML"):
+    with pytest.raises(sizes.SizesError, match=r"binary\.yaml: not UTF-8 text \(byte 0xff at offset 5\)"):
         sizes.load(path)
+
+
+def test_refuses_a_folder(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r": is a folder, not a sizes file"):
+        sizes.load(tmp_path)
 
 
 def test_refuses_top_level_list(tmp_path):
@@ -54,7 +73,29 @@ def test_refuses_top_level_list(tmp_path):
         sizes.load(path)
 
 
+def rename(mapping, old, new):
+    items = [(new if key == old else key, value) for key, value in mapping.items()]
+    mapping.clear()
+    mapping.update(items)
+
+
 REFUSED = [
+    ("unknown_device_key", lambda s: s["ota"]["pair"].update(m=2), r": ota\.pair: unknown key 'm'$"),
+    ("misspelt_section", lambda s: rename(s, "ota", "otaa"), r": unknown section 'otaa'$"),
+    ("misspelt_group", lambda s: rename(s["ota"], "pair", "pairr"), r": ota: unknown key 'pairr'$"),
+    ("misspelt_count", lambda s: rename(s["bias"], "sink_units", "sink_unit"), r": bias: unknown key 'sink_unit'$"),
+    ("section_not_mapping", lambda s: s.update(bias=[1]), r"section 'bias' is not a mapping"),
+    ("missing_group", lambda s: s["bias"].pop("nmos_stack"), r"bias\.nmos_stack is missing"),
+    ("missing_cell", lambda s: s.pop("cell"), r"'cell' is missing"),
+    ("cell_not_a_name", lambda s: s.update(cell="../vga"), r"cell = '\.\./vga' is not a cell name"),
+    ("zero_width", lambda s: s["ota"]["pair"].update(w=0), r"ota\.pair: w = 0 is not a positive number"),
+    ("zero_length", lambda s: s["bias"]["nmos_triode"].update(l=0), r"bias\.nmos_triode: l = 0 is not a positive number"),
+    ("zero_nf", lambda s: s["bank"]["unit"].update(nf=0), r"bank\.unit: nf = 0 is not a whole number of fingers"),
+    *[
+        (f"zero_{name}", lambda s, group=group, name=name: s[group].update({name: 0}),
+         rf"{group}\.{name} = 0 is not a whole number of units")
+        for group, names in sizes.COUNTS.items() for name in names
+    ],
     ("missing_section", lambda s: s.pop("bank"), r"section 'bank' is missing"),
     ("missing_key", lambda s: s["ota"]["pair"].pop("l"), r"ota\.pair: 'l' is missing"),
     ("negative_width", lambda s: s["ota"]["bump"].update(w=-10), r"ota\.bump: w = -10 is not a positive number"),

@@ -1,14 +1,16 @@
-"""Loads a sizes file and refuses a device that the kit's models do not cover.
+"""Loads a sizes file and refuses a device that the kit's models do not cover, or a key that nothing reads.
 
 A sizes file names each transistor group by kit device, total width, length and finger
 count. The model bins are checked per finger, as ngspice bins them under ngbehavior=hsa.
 """
 
+import re
 from pathlib import Path
 
 import yaml
 
 KIT = "sky130"
+CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 # device: (least L, greatest L, least finger W, greatest finger W), in um
 DEVICES = {
@@ -28,9 +30,35 @@ COUNTS = {
     "bias": ("sink_units",),
 }
 
+SIZE_KEYS = ("device", "w", "l", "nf")
+
 
 class SizesError(ValueError):
     pass
+
+
+# PyYAML keeps the last of two equal keys, which would drop a size as silently as a misspelt key.
+class UniqueKeyLoader(yaml.SafeLoader):
+    def construct_mapping(self, node, deep=False):
+        seen = set()
+        for key_node, _ in node.value:
+            key = self.construct_object(key_node, deep=deep)
+            if not isinstance(key, str):
+                continue
+            if key in seen:
+                raise yaml.constructor.ConstructorError(None, None, f"key {key!r} is given twice", key_node.start_mark)
+            seen.add(key)
+        return super().construct_mapping(node, deep=deep)
+
+
+def undecodable(path, error):
+    return f"{path}: not UTF-8 text (byte {error.object[error.start]:#04x} at offset {error.start})"
+
+
+def refuse_unknown(where, mapping, known, kind="key"):
+    for key in mapping:
+        if key not in known:
+            raise SizesError(f"{where}: unknown {kind} {key!r}")
 
 
 def check_device(where, size):
@@ -59,32 +87,69 @@ def check_device(where, size):
 def check(sizes, source="sizes"):
     if not isinstance(sizes, dict):
         raise SizesError(f"{source}: expected a mapping at the top level")
-    if "kit" not in sizes:
-        raise SizesError(f"{source}: 'kit' is missing")
+    refuse_unknown(source, sizes, ("kit", "cell", *GROUPS), "section")
+
+    for key in ("kit", "cell"):
+        if key not in sizes:
+            raise SizesError(f"{source}: '{key}' is missing")
     kit = sizes["kit"]
     if kit != KIT:
         raise SizesError(f"{source}: kit '{kit}' is not supported (only {KIT})")
+    cell = sizes["cell"]
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise SizesError(f"{source}: cell = {cell!r} is not a cell name (lower case letters, digits and _)")
+
     for group, names in GROUPS.items():
-        if not isinstance(sizes.get(group), dict):
+        if group not in sizes:
             raise SizesError(f"{source}: section '{group}' is missing")
-        for name in names:
-            check_device(f"{source}: {group}.{name}", sizes[group].get(name))
-    for group, names in COUNTS.items():
-        for name in names:
-            if name not in sizes[group]:
+        section = sizes[group]
+        if not isinstance(section, dict):
+            raise SizesError(f"{source}: section '{group}' is not a mapping")
+        refuse_unknown(f"{source}: {group}", section, (*names, *COUNTS.get(group, ())))
+        for name in (*names, *COUNTS.get(group, ())):
+            if name not in section:
                 raise SizesError(f"{source}: {group}.{name} is missing")
-            count = sizes[group][name]
+        for name in names:
+            where = f"{source}: {group}.{name}"
+            if isinstance(section[name], dict):
+                refuse_unknown(where, section[name], SIZE_KEYS)
+            check_device(where, section[name])
+        for name in COUNTS.get(group, ()):
+            count = section[name]
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise SizesError(f"{source}: {group}.{name} = {count!r} is not a whole number of units")
     return sizes
 
 
+def where_in(text, error):
+    # a reader error holds a character position in place of a mark
+    mark = getattr(error, "problem_mark", None) or getattr(error, "context_mark", None)
+    if mark is not None:
+        return mark.line + 1, mark.column + 1
+    position = getattr(error, "position", None)
+    if position is None:
+        return None
+    return text.count("\n", 0, position) + 1, position - text.rfind("\n", 0, position)
+
+
 def load(path):
     path = Path(path)
+    if path.is_dir():
+        raise SizesError(f"{path}: is a folder, not a sizes file")
     if not path.is_file():
         raise SizesError(f"{path}: no such sizes file")
     try:
-        sizes = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not readable as YAML ({error.__class__.__name__})") from error
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise SizesError(f"{path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise SizesError(undecodable(path, error)) from error
+
+    try:
+        sizes = yaml.load(text, Loader=UniqueKeyLoader)
+    except yaml.YAMLError as error:
+        reason = getattr(error, "problem", None) or getattr(error, "reason", None) or error.__class__.__name__
+        place = where_in(text, error)
+        prefix = f"{path}:{place[0]}:{place[1]}" if place else str(path)
+        raise SizesError(f"{prefix}: not readable as YAML ({reason})") from error
     return check(sizes, str(path))
