@@ -2,20 +2,40 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import layout, netlist, sizes, spice, tables
+
+NETLIST = "build/cells/vga.spice"
+
+
+def check_text(path):
+    # The layout reads the netlist as text, and a binary file would stop it with a traceback.
+    path = Path(path)
+    if not path.is_file():
+        return
+    try:
+        path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise sizes.SizesError(sizes.undecodable(path, error)) from error
+
+
+def describe(error):
+    if error.filename is None:
+        return str(error)
+    return f"{error.filename}: {error.strerror}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tubrel")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    render = commands.add_parser("netlist", help="render cells/vga.spice from the sizes")
+    render = commands.add_parser("netlist", help=f"render {NETLIST} from the sizes")
     render.add_argument("--sizes", default="design/vga.sizes.yaml")
-    render.add_argument("--output", default="cells/vga.spice")
+    render.add_argument("--output", default=NETLIST)
 
     draw = commands.add_parser("layout", help="draw build/layout/vga.gds from the netlist with Magic")
-    draw.add_argument("--netlist", default="cells/vga.spice")
+    draw.add_argument("--netlist", default=NETLIST)
     draw.add_argument("--output", default="build/layout")
 
     sweep = commands.add_parser("tables", help="sweep the kit's devices into tests/cases/tables/")
@@ -29,6 +49,7 @@ def main(argv=None):
         if arguments.command == "netlist":
             netlist.build(arguments.sizes, arguments.output)
         elif arguments.command == "layout":
+            check_text(arguments.netlist)
             result = layout.build(arguments.netlist, arguments.output)
             print(
                 f"tubrel: {result.gds}: {result.devices} transistors, "
@@ -41,6 +62,9 @@ def main(argv=None):
                          report=lambda line: print(line, flush=True))
     except (sizes.SizesError, layout.LayoutError, tables.TableError, spice.SpiceError) as error:
         print(f"tubrel: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"tubrel: {describe(error)}", file=sys.stderr)
         return 1
     return 0
 
