@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tubrel import netlist, sizes
-from tubrel.layout import LayoutError, floorplan, spice
+from tubrel.layout import LayoutError, floorplan, reader
 from tubrel.layout.devices import Template
 from tubrel.layout.geometry import Rect, Shapes
 
@@ -27,7 +27,7 @@ def rendered(tmp_path_factory):
     design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
     path = tmp_path_factory.mktemp("netlist") / "vga.spice"
     path.write_text(netlist.render(design))
-    return design, spice.read(path)
+    return design, reader.read(path)
 
 
 def by_name(devices):
@@ -68,7 +68,7 @@ def test_nets_of_some_devices(rendered):
 def test_nested_subcircuits_and_continuation(tmp_path):
     path = tmp_path / "nested.spice"
     path.write_text(NESTED)
-    read = spice.read(path)
+    read = reader.read(path)
     assert read.top == "outer"
     devices = by_name(read.devices)
     assert sorted(devices) == ["xleft/xn", "xp", "xright/xn"]
@@ -79,7 +79,7 @@ def test_nested_subcircuits_and_continuation(tmp_path):
 
 def test_missing_netlist(tmp_path):
     with pytest.raises(LayoutError, match="not found"):
-        spice.read(tmp_path / "vga.spice")
+        reader.read(tmp_path / "vga.spice")
 
 
 @pytest.mark.parametrize(
@@ -99,7 +99,7 @@ def test_garbled_netlist(tmp_path, text, message):
     path = tmp_path / "vga.spice"
     path.write_text(text)
     with pytest.raises(LayoutError, match=message):
-        spice.read(path)
+        reader.read(path)
 
 
 def stand_in(device):

@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import devices, floorplan, magic, spice
+from . import devices, floorplan, magic, reader
 from .errors import LayoutError
 from .geometry import microns
 
@@ -28,7 +28,7 @@ def build(netlist_path, output):
     started = time.monotonic()
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    netlist = spice.read(netlist_path)
+    netlist = reader.read(netlist_path)
 
     # Clear the cells of an earlier run, which Magic would otherwise read back and add to.
     for stale in output.glob(f"{devices.PREFIX}*.mag"):
@@ -47,7 +47,7 @@ def build(netlist_path, output):
         path = output / f"{size.name}.mag"
         if not path.is_file():
             raise LayoutError(f"magic did not write {path}; see {output / 'devices.log'}")
-        polarity, thick = spice.KIT_DEVICES[size.model]
+        polarity, thick = reader.KIT_DEVICES[size.model]
         templates[size] = devices.template(devices.measure(path, size), polarity, thick)
 
     plan = floorplan.plan(netlist, {name: templates[size] for name, size in sizes.items()})
