@@ -8,13 +8,14 @@ from pathlib import Path
 
 import yaml
 
+from . import kit
+
 KIT = "sky130"
 
 # device: (least L, greatest L, least finger W, greatest finger W), in um
 DEVICES = {
-    "nfet_01v8_lvt": (0.15, 20.0, 0.42, 100.0),
-    "pfet_01v8_lvt": (0.35, 20.0, 0.42, 100.0),
-    "nfet_03v3_nvt": (0.5, 0.9, 0.42, 100.0),
+    name: (device.least_l, device.most_l, device.least_finger, device.most_finger)
+    for name, device in kit.DEVICES.items()
 }
 
 GROUPS = {

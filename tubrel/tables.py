@@ -23,7 +23,7 @@ import jinja2
 import numpy
 import pandas
 
-from . import ekv, sizes, spice
+from . import ekv, kit, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "tables"
@@ -50,7 +50,7 @@ GATE = {
     "pfet_01v8_lvt": (-0.4, 1.2),
     "nfet_03v3_nvt": (-0.8, 1.2),
 }
-POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
+POLARITY = {name: 1 if device.polarity == "n" else -1 for name, device in kit.DEVICES.items()}
 PARAMETERS = ("gm", "gds", "gmbs", "cgg")
 
 COLUMNS = (

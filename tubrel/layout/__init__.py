@@ -4,6 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
 from . import devices, floorplan, magic, reader
 from .errors import LayoutError
 from .geometry import microns
@@ -47,8 +48,8 @@ def build(netlist_path, output):
         path = output / f"{size.name}.mag"
         if not path.is_file():
             raise LayoutError(f"magic did not write {path}; see {output / 'devices.log'}")
-        polarity, thick = reader.KIT_DEVICES[size.model]
-        templates[size] = devices.template(devices.measure(path, size), polarity, thick)
+        device = kit.MODELS[size.model]
+        templates[size] = devices.template(devices.measure(path, size), device.polarity, device.thick)
 
     plan = floorplan.plan(netlist, {name: templates[size] for name, size in sizes.items()})
 

@@ -7,14 +7,8 @@ below the top level is named by its instance path, as in xota1/da.
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
 from .errors import LayoutError
-
-# kit device: (polarity, thick oxide)
-KIT_DEVICES = {
-    "sky130_fd_pr__nfet_01v8_lvt": ("n", False),
-    "sky130_fd_pr__pfet_01v8_lvt": ("p", False),
-    "sky130_fd_pr__nfet_03v3_nvt": ("n", True),
-}
 
 
 @dataclass(frozen=True)
@@ -32,11 +26,11 @@ class Transistor:
 
     @property
     def polarity(self):
-        return KIT_DEVICES[self.model][0]
+        return kit.MODELS[self.model].polarity
 
     @property
     def thick(self):
-        return KIT_DEVICES[self.model][1]
+        return kit.MODELS[self.model].thick
 
     def nets(self):
         return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
@@ -171,7 +165,7 @@ def flatten(subcircuits, top, source="netlist"):
 
         for instance in cell.instances:
             path = f"{prefix}{instance.name}"
-            if instance.cell in KIT_DEVICES:
+            if instance.cell in kit.MODELS:
                 devices.append(transistor(instance, path, group or instance.name, net, source))
                 continue
             if instance.cell not in subcircuits:
