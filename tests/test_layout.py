@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -78,7 +79,7 @@ def test_nested_subcircuits_and_continuation(tmp_path):
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(LayoutError, match="not found"):
+    with pytest.raises(LayoutError, match=r"vga\.spice: no such netlist"):
         reader.read(tmp_path / "vga.spice")
 
 
@@ -100,6 +101,74 @@ def test_garbled_netlist(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(LayoutError, match=message):
         reader.read(path)
+
+
+def one_device(tmp_path, model, w, l, nf):
+    path = tmp_path / "vga.spice"
+    path.write_text(f".subckt top d g s b\nxa d g s b sky130_fd_pr__{model} w={w} l={l} nf={nf}\n.ends\n")
+    return path
+
+
+def refused(path, line, reason):
+    with pytest.raises(LayoutError) as error:
+        reader.read(path)
+    prefix = f"{path}:{line}: " if line else f"{path}: "
+    assert re.fullmatch(re.escape(prefix) + reason, str(error.value)), str(error.value)
+
+
+@pytest.mark.parametrize(
+    "w, l, nf, reason",
+    [
+        (100.04, 1, 10, r"xa: finger width w/nf = 100\.04/10 = 10\.004 um is not on the 10 nm drawing grid"),
+        (10, 1.005, 1, r"xa: l = 1\.005 um is not on the 10 nm drawing grid"),
+        (0, 1, 1, r"xa: w = 0 um is not a positive width"),
+        (10, 1, 0, r"xa: nf = 0 is not a whole number of fingers"),
+        (10, 1, 2.5, r"xa: nf = 2\.5 is not a whole number of fingers"),
+        ("nan", 1, 1, r"xa has w=nan, not a finite number"),
+        (10, 0.15, 2, r"xa: fingers shorter than 0\.26 um are not laid out \(l = 0\.15 um\)"),
+    ],
+)
+def test_refuses_size(tmp_path, w, l, nf, reason):
+    refused(one_device(tmp_path, "nfet_01v8_lvt", w, l, nf), 2, reason)
+
+
+def test_accepts_ten_nanometre_fingers(tmp_path):
+    device = reader.read(one_device(tmp_path, "nfet_01v8_lvt", 40.6, 12, 4)).devices[0]
+    assert (device.w, device.l, device.nf) == (40.6, 12.0, 4)
+
+
+# device, field, value just past a bin edge, value at the edge
+BIN_EDGES = [
+    (model, field, past, inside)
+    for model, short, long in (("nfet_01v8_lvt", 0.15, 20), ("pfet_01v8_lvt", 0.35, 20), ("nfet_03v3_nvt", 0.5, 0.9))
+    for field, past, inside in (
+        ("l", round(short - 0.01, 2), short),
+        ("l", round(long + 0.01, 2), long),
+        ("finger", 0.41, 0.42),
+        ("finger", 100.01, 100),
+    )
+]
+
+
+@pytest.mark.parametrize("model, field, past, inside", BIN_EDGES)
+def test_model_bins(tmp_path, model, field, past, inside):
+    def device(value):
+        if field == "l":
+            return one_device(tmp_path, model, 1, value, 1)
+        return one_device(tmp_path, model, round(2 * value, 2), 0.5 if model == "nfet_03v3_nvt" else 1, 2)
+
+    if field == "l":
+        reason = rf"xa: l = {past:g} um is outside the {model} model bins \(.*\)"
+    else:
+        reason = rf"xa: finger width w/nf = {past:g} um is outside the {model} model bins \(.*\)"
+    refused(device(past), 2, reason)
+    assert len(reader.read(device(inside)).devices) == 1
+
+
+def test_refuses_binary_netlist(tmp_path):
+    path = tmp_path / "vga.spice"
+    path.write_bytes(b".subckt top a\n\xff\xfe\x00\x01\n.ends\n")
+    refused(path, None, r"not a text netlist \(byte 14 is not UTF-8\)")
 
 
 def stand_in(device):

@@ -9,11 +9,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import LayoutError
-from .geometry import BAR_HALF, PITCH, STRAP_HALF, VIA1_HALF, VIA2_HALF, VIA_END, Rect, Shapes, box
+from .geometry import BAR_HALF, PITCH, SIZE_DECIMALS, STRAP_HALF, VIA1_HALF, VIA2_HALF, VIA_END, Rect, Shapes, box
 
 # Below this length the generator alternates gate contacts above and below the fingers
 LEAST_MULTIFINGER_L = 0.26
-GRID_ERROR = 0.005
 
 PREFIX = "tubrel_"
 GENERATOR_OPTIONS = "m 1 guard 1 topc 1 botc 0 full_metal 1 viagl 100 viagr 0 viagt 0 viagb 0"
@@ -38,19 +37,9 @@ class CellSize:
 
     @classmethod
     def of(cls, device):
-        if device.nf > 1 and device.l < LEAST_MULTIFINGER_L:
-            raise LayoutError(
-                f"{device.name}: fingers shorter than {LEAST_MULTIFINGER_L} um are not laid out (l = {device.l:g})"
-            )
-
-        # The generator centres each finger on the 5 nm grid, so widths and lengths are drawn to 10 nm
-        finger = round(device.w / device.nf, 2)
-        length = round(device.l, 2)
-        if abs(finger * device.nf - device.w) > GRID_ERROR * device.w or abs(length - device.l) > GRID_ERROR * device.l:
-            raise LayoutError(
-                f"{device.name}: w = {device.w:g} um in {device.nf} fingers or l = {device.l:g} um is more than "
-                f"{GRID_ERROR:.1%} off the 10 nm grid"
-            )
+        """The cell of a device from the reader, which has refused sizes off the 10 nm grid."""
+        finger = round(device.w / device.nf, SIZE_DECIMALS)
+        length = round(device.l, SIZE_DECIMALS)
         return cls(device.model, finger, length, device.nf)
 
     @property

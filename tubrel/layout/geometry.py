@@ -4,6 +4,11 @@ from dataclasses import dataclass
 
 GRID_UM = 0.005
 
+# The kit generator draws each finger about its centre, so finger widths and lengths must be whole
+# multiples of 10 nm for the edges to land on the 5 nm grid.
+SIZE_DECIMALS = 2
+SIZE_GRID_NM = 10
+
 
 def units(microns):
     return round(microns / GRID_UM)
@@ -11,6 +16,10 @@ def units(microns):
 
 def microns(value):
     return value * GRID_UM
+
+
+def on_size_grid(microns):
+    return abs(microns - round(microns, SIZE_DECIMALS)) < 1e-9
 
 
 @dataclass(frozen=True)

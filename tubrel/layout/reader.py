@@ -4,11 +4,14 @@ Every transistor keeps the top-level instance it sits under as its group, and ev
 below the top level is named by its instance path, as in xota1/da.
 """
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from .devices import LEAST_MULTIFINGER_L
 from .errors import LayoutError
+from .geometry import SIZE_DECIMALS, SIZE_GRID_NM, on_size_grid
 
 
 @dataclass(frozen=True)
@@ -132,26 +135,49 @@ def number(instance, key, source):
         raise LayoutError(f"{source}:{instance.line}: {instance.name} has no {key}")
     value = instance.parameters[key]
     try:
-        return float(value)
+        parsed = float(value)
     except ValueError:
         raise LayoutError(f"{source}:{instance.line}: {instance.name} has {key}={value}, not a number") from None
+    if not math.isfinite(parsed):
+        raise LayoutError(f"{source}:{instance.line}: {instance.name} has {key}={value}, not a finite number")
+    return parsed
 
 
 def transistor(instance, path, group, nets, source):
+    where = f"{source}:{instance.line}: {instance.name}"
     if len(instance.nodes) != 4:
-        raise LayoutError(f"{source}:{instance.line}: {instance.name} needs drain, gate, source and bulk")
+        raise LayoutError(f"{where} needs drain, gate, source and bulk")
     w = number(instance, "w", source)
     l = number(instance, "l", source)
     nf = number(instance, "nf", source) if "nf" in instance.parameters else 1.0
     m = number(instance, "m", source) if "m" in instance.parameters else 1.0
-    if w <= 0 or l <= 0 or nf < 1 or nf != int(nf):
-        raise LayoutError(f"{source}:{instance.line}: {instance.name} has w={w:g} l={l:g} nf={nf:g}")
+    if w <= 0:
+        raise LayoutError(f"{where}: w = {w:g} um is not a positive width")
+    if l <= 0:
+        raise LayoutError(f"{where}: l = {l:g} um is not a positive length")
+    if nf < 1 or nf != int(nf):
+        raise LayoutError(f"{where}: nf = {nf:g} is not a whole number of fingers")
     if m != 1:
+        raise LayoutError(f"{where} has m={m:g}; give parallel devices their own lines")
+    nf = int(nf)
+
+    # drawing grid and model bins
+    finger = w / nf
+    if not on_size_grid(finger):
         raise LayoutError(
-            f"{source}:{instance.line}: {instance.name} has m={m:g}; give parallel devices their own lines"
+            f"{where}: finger width w/nf = {w:g}/{nf} = {finger:g} um is not on the {SIZE_GRID_NM} nm drawing grid"
         )
+    if not on_size_grid(l):
+        raise LayoutError(f"{where}: l = {l:g} um is not on the {SIZE_GRID_NM} nm drawing grid")
+
+    reason = kit.MODELS[instance.cell].outside_bins(round(l, SIZE_DECIMALS), round(finger, SIZE_DECIMALS))
+    if reason:
+        raise LayoutError(f"{where}: {reason}")
+    if nf > 1 and l < LEAST_MULTIFINGER_L:
+        raise LayoutError(f"{where}: fingers shorter than {LEAST_MULTIFINGER_L:g} um are not laid out (l = {l:g} um)")
+
     drain, gate, source_net, bulk = (nets(node) for node in instance.nodes)
-    return Transistor(path, group, instance.cell, drain, gate, source_net, bulk, w, l, int(nf))
+    return Transistor(path, group, instance.cell, drain, gate, source_net, bulk, w, l, nf)
 
 
 def flatten(subcircuits, top, source="netlist"):
@@ -201,7 +227,13 @@ class Netlist:
 def read(path):
     path = Path(path)
     if not path.is_file():
-        raise LayoutError(f"netlist {path} not found (run 'tubrel netlist' first)")
-    subcircuits = parse(path.read_text(), str(path))
+        raise LayoutError(f"{path}: no such netlist (run 'tubrel netlist' first)")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise LayoutError(f"{path}: not a text netlist (byte {error.start} is not UTF-8)") from None
+    except OSError as error:
+        raise LayoutError(f"{path}: cannot be read ({error.strerror})") from None
+    subcircuits = parse(text, str(path))
     top = find_top(subcircuits, str(path))
     return Netlist(top, list(subcircuits[top].ports), flatten(subcircuits, top, str(path)))
