@@ -1,9 +1,11 @@
+import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from tubrel import netlist, sizes
+from tubrel import layout, netlist, sizes
 from tubrel.layout import LayoutError, floorplan, reader
 from tubrel.layout.devices import Template
 from tubrel.layout.geometry import Rect, Shapes
@@ -169,6 +171,48 @@ def test_refuses_binary_netlist(tmp_path):
     path = tmp_path / "vga.spice"
     path.write_bytes(b".subckt top a\n\xff\xfe\x00\x01\n.ends\n")
     refused(path, None, r"not a text netlist \(byte 14 is not UTF-8\)")
+
+
+needs_magic = pytest.mark.skipif(
+    shutil.which("magic") is None or not os.environ.get("PDK_ROOT"), reason="needs Magic and the kit"
+)
+
+
+def layout_files(folder):
+    return sorted(path.name for path in folder.glob("*") if path.suffix in (".gds", ".mag"))
+
+
+@needs_magic
+@pytest.mark.parametrize("stage", ["netlist", "floorplan"])
+def test_failed_run_leaves_no_layout(tmp_path, monkeypatch, stage):
+    good = tmp_path / "vga.spice"
+    good.write_text(netlist.render(sizes.load(ROOT / "design" / "vga.sizes.yaml")))
+    output = tmp_path / "layout"
+    layout.build(good, output)
+    assert "vga.gds" in layout_files(output)
+
+    if stage == "netlist":
+        garbled = tmp_path / "garbled.spice"
+        garbled.write_text(".subckt vga vdd\nxa vdd vdd vdd vdd sky130_fd_pr__nfet_01v8_lvt w=10 l=1\n")
+        with pytest.raises(LayoutError, match="has no .ends"):
+            layout.build(garbled, output)
+    else:
+        def fail(*arguments):
+            raise LayoutError("port vdd reaches no transistor")
+
+        monkeypatch.setattr(floorplan, "plan", fail)
+        with pytest.raises(LayoutError, match="reaches no transistor"):
+            layout.build(good, output)
+    assert not output.exists() or not layout_files(output)
+
+
+def test_refuses_a_folder_it_did_not_write(tmp_path):
+    output = tmp_path / "layout"
+    output.mkdir()
+    (output / "notes.txt").write_text("keep\n")
+    with pytest.raises(LayoutError, match=r"layout: holds files that tubrel layout did not write"):
+        layout.build(tmp_path / "vga.spice", output)
+    assert (output / "notes.txt").read_text() == "keep\n"
 
 
 def stand_in(device):

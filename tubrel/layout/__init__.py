@@ -1,5 +1,6 @@
 """Builds the VGA layout from its netlist: kit device cells, placed and wired, written as GDS by Magic."""
 
+import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,17 +26,46 @@ class Result:
         return self.width_um * self.height_um
 
 
+# Every run writes the device script first, so it marks a folder that a run may replace
+MARKER = "devices.tcl"
+
+
+def check_output(output):
+    if output.exists() and not output.is_dir():
+        raise LayoutError(f"{output}: not a folder")
+    if output.is_dir() and any(output.iterdir()) and not (output / MARKER).is_file():
+        raise LayoutError(f"{output}: holds files that tubrel layout did not write; give a new or empty folder")
+
+
 def build(netlist_path, output):
+    """Builds the layout in a sibling folder, which replaces the output folder only once Magic has written the GDS.
+
+    After a failure the output folder is removed, so that signoff never reads the GDS of an earlier
+    run, and the sibling folder is kept for its logs.
+    """
     started = time.monotonic()
     output = Path(output)
-    output.mkdir(parents=True, exist_ok=True)
-    netlist = reader.read(netlist_path)
+    check_output(output)
+    work = output.resolve().with_name(output.resolve().name + ".partial")
+    if work.exists():
+        shutil.rmtree(work)
+    try:
+        netlist = reader.read(netlist_path)
+        work.mkdir(parents=True)
+        bounds = draw(netlist, work)
+    except BaseException:
+        if output.exists():
+            shutil.rmtree(output)
+        raise
 
-    # Clear the cells of an earlier run, which Magic would otherwise read back and add to.
-    for stale in output.glob(f"{devices.PREFIX}*.mag"):
-        stale.unlink()
-    (output / f"{netlist.top}.mag").unlink(missing_ok=True)
+    if output.exists():
+        shutil.rmtree(output)
+    work.rename(output)
+    gds = output / f"{netlist.top}.gds"
+    return Result(gds, microns(bounds.width), microns(bounds.height), len(netlist.devices), time.monotonic() - started)
 
+
+def draw(netlist, output):
     # one generated cell for each transistor size
     sizes = {device.name: devices.CellSize.of(device) for device in netlist.devices}
     distinct = sorted(set(sizes.values()), key=lambda size: size.name)
@@ -54,12 +84,9 @@ def build(netlist_path, output):
     plan = floorplan.plan(netlist, {name: templates[size] for name, size in sizes.items()})
 
     gds = output / f"{netlist.top}.gds"
-    gds.unlink(missing_ok=True)
     script = output / f"{netlist.top}.tcl"
     script.write_text(magic.top_script(plan, netlist.top, output, gds))
     magic.run(script, output, output / f"{netlist.top}.log")
     if not gds.is_file():
         raise LayoutError(f"magic did not write {gds}; see {output / (netlist.top + '.log')}")
-
-    bounds = plan.bounds
-    return Result(gds, microns(bounds.width), microns(bounds.height), len(netlist.devices), time.monotonic() - started)
+    return plan.bounds
