@@ -38,10 +38,10 @@ def check_output(output):
 
 
 def build(netlist_path, output):
-    """Builds the layout in a sibling folder, which replaces the output folder only once Magic has written the GDS.
+    """Draws the layout in a sibling folder, which replaces the output folder once Magic has written the GDS.
 
-    After a failure the output folder is removed, so that signoff never reads the GDS of an earlier
-    run, and the sibling folder is kept for its logs.
+    A failed run removes the output folder, so that signoff cannot read the GDS of an earlier run,
+    and keeps the sibling folder for its logs.
     """
     started = time.monotonic()
     output = Path(output)
