@@ -1,9 +1,12 @@
+import os
+import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from tubrel import netlist, sizes
-from tubrel.layout import LayoutError, floorplan, spice
+from tubrel import layout, netlist, sizes
+from tubrel.layout import LayoutError, floorplan, reader
 from tubrel.layout.devices import Template
 from tubrel.layout.geometry import Rect, Shapes
 
@@ -27,7 +30,7 @@ def rendered(tmp_path_factory):
     design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
     path = tmp_path_factory.mktemp("netlist") / "vga.spice"
     path.write_text(netlist.render(design))
-    return design, spice.read(path)
+    return design, reader.read(path)
 
 
 def by_name(devices):
@@ -68,7 +71,7 @@ def test_nets_of_some_devices(rendered):
 def test_nested_subcircuits_and_continuation(tmp_path):
     path = tmp_path / "nested.spice"
     path.write_text(NESTED)
-    read = spice.read(path)
+    read = reader.read(path)
     assert read.top == "outer"
     devices = by_name(read.devices)
     assert sorted(devices) == ["xleft/xn", "xp", "xright/xn"]
@@ -78,8 +81,8 @@ def test_nested_subcircuits_and_continuation(tmp_path):
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(LayoutError, match="not found"):
-        spice.read(tmp_path / "vga.spice")
+    with pytest.raises(LayoutError, match=r"vga\.spice: no such netlist"):
+        reader.read(tmp_path / "vga.spice")
 
 
 @pytest.mark.parametrize(
@@ -99,7 +102,117 @@ def test_garbled_netlist(tmp_path, text, message):
     path = tmp_path / "vga.spice"
     path.write_text(text)
     with pytest.raises(LayoutError, match=message):
-        spice.read(path)
+        reader.read(path)
+
+
+def one_device(tmp_path, model, w, l, nf):
+    path = tmp_path / "vga.spice"
+    path.write_text(f".subckt top d g s b\nxa d g s b sky130_fd_pr__{model} w={w} l={l} nf={nf}\n.ends\n")
+    return path
+
+
+def refused(path, line, reason):
+    with pytest.raises(LayoutError) as error:
+        reader.read(path)
+    prefix = f"{path}:{line}: " if line else f"{path}: "
+    assert re.fullmatch(re.escape(prefix) + reason, str(error.value)), str(error.value)
+
+
+@pytest.mark.parametrize(
+    "w, l, nf, reason",
+    [
+        (100.04, 1, 10, r"xa: finger width w/nf = 100\.04/10 = 10\.004 um is not on the 10 nm drawing grid"),
+        (10, 1.005, 1, r"xa: l = 1\.005 um is not on the 10 nm drawing grid"),
+        (0, 1, 1, r"xa: w = 0 um is not a positive width"),
+        (10, 1, 0, r"xa: nf = 0 is not a whole number of fingers"),
+        (10, 1, 2.5, r"xa: nf = 2\.5 is not a whole number of fingers"),
+        ("nan", 1, 1, r"xa has w=nan, not a finite number"),
+        (10, 0.15, 2, r"xa: fingers shorter than 0\.26 um are not laid out \(l = 0\.15 um\)"),
+    ],
+)
+def test_refuses_size(tmp_path, w, l, nf, reason):
+    refused(one_device(tmp_path, "nfet_01v8_lvt", w, l, nf), 2, reason)
+
+
+def test_accepts_ten_nanometre_fingers(tmp_path):
+    device = reader.read(one_device(tmp_path, "nfet_01v8_lvt", 40.6, 12, 4)).devices[0]
+    assert (device.w, device.l, device.nf) == (40.6, 12.0, 4)
+
+
+# device, field, value just past a bin edge, value at the edge
+BIN_EDGES = [
+    (model, field, past, inside)
+    for model, short, long in (("nfet_01v8_lvt", 0.15, 20), ("pfet_01v8_lvt", 0.35, 20), ("nfet_03v3_nvt", 0.5, 0.9))
+    for field, past, inside in (
+        ("l", round(short - 0.01, 2), short),
+        ("l", round(long + 0.01, 2), long),
+        ("finger", 0.41, 0.42),
+        ("finger", 100.01, 100),
+    )
+]
+
+
+@pytest.mark.parametrize("model, field, past, inside", BIN_EDGES)
+def test_model_bins(tmp_path, model, field, past, inside):
+    def device(value):
+        if field == "l":
+            return one_device(tmp_path, model, 1, value, 1)
+        return one_device(tmp_path, model, round(2 * value, 2), 0.5 if model == "nfet_03v3_nvt" else 1, 2)
+
+    if field == "l":
+        reason = rf"xa: l = {past:g} um is outside the {model} model bins \(.*\)"
+    else:
+        reason = rf"xa: finger width w/nf = {past:g} um is outside the {model} model bins \(.*\)"
+    refused(device(past), 2, reason)
+    assert len(reader.read(device(inside)).devices) == 1
+
+
+def test_refuses_binary_netlist(tmp_path):
+    path = tmp_path / "vga.spice"
+    path.write_bytes(b".subckt top a\n\xff\xfe\x00\x01\n.ends\n")
+    refused(path, None, r"not a text netlist \(byte 14 is not UTF-8\)")
+
+
+needs_magic = pytest.mark.skipif(
+    shutil.which("magic") is None or not os.environ.get("PDK_ROOT"), reason="needs Magic and the kit"
+)
+
+
+def layout_files(folder):
+    return sorted(path.name for path in folder.glob("*") if path.suffix in (".gds", ".mag"))
+
+
+@needs_magic
+@pytest.mark.parametrize("stage", ["netlist", "floorplan"])
+def test_failed_run_leaves_no_layout(tmp_path, monkeypatch, stage):
+    good = tmp_path / "vga.spice"
+    good.write_text(netlist.render(sizes.load(ROOT / "design" / "vga.sizes.yaml")))
+    output = tmp_path / "layout"
+    layout.build(good, output)
+    assert "vga.gds" in layout_files(output)
+
+    if stage == "netlist":
+        garbled = tmp_path / "garbled.spice"
+        garbled.write_text(".subckt vga vdd\nxa vdd vdd vdd vdd sky130_fd_pr__nfet_01v8_lvt w=10 l=1\n")
+        with pytest.raises(LayoutError, match="has no .ends"):
+            layout.build(garbled, output)
+    else:
+        def fail(*arguments):
+            raise LayoutError("port vdd reaches no transistor")
+
+        monkeypatch.setattr(floorplan, "plan", fail)
+        with pytest.raises(LayoutError, match="reaches no transistor"):
+            layout.build(good, output)
+    assert not output.exists() or not layout_files(output)
+
+
+def test_refuses_a_folder_it_did_not_write(tmp_path):
+    output = tmp_path / "layout"
+    output.mkdir()
+    (output / "notes.txt").write_text("keep\n")
+    with pytest.raises(LayoutError, match=r"layout: holds files that tubrel layout did not write"):
+        layout.build(tmp_path / "vga.spice", output)
+    assert (output / "notes.txt").read_text() == "keep\n"
 
 
 def stand_in(device):

@@ -1,10 +1,12 @@
 """Builds the VGA layout from its netlist: kit device cells, placed and wired, written as GDS by Magic."""
 
+import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import devices, floorplan, magic, spice
+from .. import kit
+from . import devices, floorplan, magic, reader
 from .errors import LayoutError
 from .geometry import microns
 
@@ -24,17 +26,46 @@ class Result:
         return self.width_um * self.height_um
 
 
+# Every run writes the device script first, so it marks a folder that a run may replace
+MARKER = "devices.tcl"
+
+
+def check_output(output):
+    if output.exists() and not output.is_dir():
+        raise LayoutError(f"{output}: not a folder")
+    if output.is_dir() and any(output.iterdir()) and not (output / MARKER).is_file():
+        raise LayoutError(f"{output}: holds files that tubrel layout did not write; give a new or empty folder")
+
+
 def build(netlist_path, output):
+    """Draws the layout in a sibling folder, which replaces the output folder once Magic has written the GDS.
+
+    A failed run removes the output folder, so that signoff cannot read the GDS of an earlier run,
+    and keeps the sibling folder for its logs.
+    """
     started = time.monotonic()
     output = Path(output)
-    output.mkdir(parents=True, exist_ok=True)
-    netlist = spice.read(netlist_path)
+    check_output(output)
+    work = output.resolve().with_name(output.resolve().name + ".partial")
+    if work.exists():
+        shutil.rmtree(work)
+    try:
+        netlist = reader.read(netlist_path)
+        work.mkdir(parents=True)
+        bounds = draw(netlist, work)
+    except BaseException:
+        if output.exists():
+            shutil.rmtree(output)
+        raise
 
-    # Clear the cells of an earlier run, which Magic would otherwise read back and add to.
-    for stale in output.glob(f"{devices.PREFIX}*.mag"):
-        stale.unlink()
-    (output / f"{netlist.top}.mag").unlink(missing_ok=True)
+    if output.exists():
+        shutil.rmtree(output)
+    work.rename(output)
+    gds = output / f"{netlist.top}.gds"
+    return Result(gds, microns(bounds.width), microns(bounds.height), len(netlist.devices), time.monotonic() - started)
 
+
+def draw(netlist, output):
     # one generated cell for each transistor size
     sizes = {device.name: devices.CellSize.of(device) for device in netlist.devices}
     distinct = sorted(set(sizes.values()), key=lambda size: size.name)
@@ -47,18 +78,15 @@ def build(netlist_path, output):
         path = output / f"{size.name}.mag"
         if not path.is_file():
             raise LayoutError(f"magic did not write {path}; see {output / 'devices.log'}")
-        polarity, thick = spice.KIT_DEVICES[size.model]
-        templates[size] = devices.template(devices.measure(path, size), polarity, thick)
+        device = kit.MODELS[size.model]
+        templates[size] = devices.template(devices.measure(path, size), device.polarity, device.thick)
 
     plan = floorplan.plan(netlist, {name: templates[size] for name, size in sizes.items()})
 
     gds = output / f"{netlist.top}.gds"
-    gds.unlink(missing_ok=True)
     script = output / f"{netlist.top}.tcl"
     script.write_text(magic.top_script(plan, netlist.top, output, gds))
     magic.run(script, output, output / f"{netlist.top}.log")
     if not gds.is_file():
         raise LayoutError(f"magic did not write {gds}; see {output / (netlist.top + '.log')}")
-
-    bounds = plan.bounds
-    return Result(gds, microns(bounds.width), microns(bounds.height), len(netlist.devices), time.monotonic() - started)
+    return plan.bounds
