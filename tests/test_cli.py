@@ -103,4 +103,4 @@ def test_defaults_follow_make(tmp_path, monkeypatch, capsys):
 
     (tmp_path / "build" / "cells" / "vga.spice").unlink()
     assert cli.main(["layout"]) == 1
-    assert "build/cells/vga.spice not found" in capsys.readouterr().err
+    assert "build/cells/vga.spice: no such netlist" in capsys.readouterr().err
