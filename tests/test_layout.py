@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -173,16 +171,10 @@ def test_refuses_binary_netlist(tmp_path):
     refused(path, None, r"not a text netlist \(byte 14 is not UTF-8\)")
 
 
-needs_magic = pytest.mark.skipif(
-    shutil.which("magic") is None or not os.environ.get("PDK_ROOT"), reason="needs Magic and the kit"
-)
-
-
 def layout_files(folder):
     return sorted(path.name for path in folder.glob("*") if path.suffix in (".gds", ".mag"))
 
 
-@needs_magic
 @pytest.mark.parametrize("stage", ["netlist", "floorplan"])
 def test_failed_run_leaves_no_layout(tmp_path, monkeypatch, stage):
     good = tmp_path / "vga.spice"
