@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .mismatch import worst
+from .mismatch import split_name, worst
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 POINT = re.compile(r"^(tt|ss|ff|sf|fs):(-?\d+(?:\.\d+)?):(\d+(?:\.\d+)?)$")
@@ -65,11 +65,6 @@ def least(values):
         if value < best:
             best = value
     return best
-
-
-def split_name(name):
-    stem, _, unit = name.rpartition("_")
-    return (stem, f"_{unit}") if stem else (name, "")
 
 
 def summary(results, worst_names, least_names):

@@ -69,16 +69,19 @@ def worst(values):
     return best
 
 
+def split_name(name):
+    """A figure's stem and its unit suffix, as in error_r1 and _db."""
+    stem, _, unit = name.rpartition("_")
+    return (stem, f"_{unit}") if stem else (name, "")
+
+
 def summary(samples, names):
     lines = []
     for name in names:
         values = [sample[name] for sample in samples]
-        stem, _, unit = name.rpartition("_")
-        if not stem:
-            stem, unit = name, ""
-        suffix = f"_{unit}" if unit else ""
-        lines.append(f"{stem}_worst{suffix} = {worst(values):.6g}")
-        lines.append(f"{stem}_sigma{suffix} = {statistics.pstdev(values):.6g}")
+        stem, unit = split_name(name)
+        lines.append(f"{stem}_worst{unit} = {worst(values):.6g}")
+        lines.append(f"{stem}_sigma{unit} = {statistics.pstdev(values):.6g}")
     lines.append(f"samples = {len(samples)}")
     return lines
 
