@@ -40,11 +40,13 @@ def body(rows):
 # the committed tables
 
 def test_every_device_and_corner_has_a_table():
+    swept = tables.swept_corners()
+    assert set(CORNERS) < set(swept) and {"sf_0c", "sf_50c", "fs_0c", "fs_50c"} < set(swept)
     for device in tables.LENGTHS:
-        for corner in CORNERS:
+        for corner in swept:
             table = tables.load(tables.table_path(device, corner))
-            assert (table.device, table.corner) == (device, corner)
-            assert table.temp == CORNERS[corner]["temp"]
+            assert (table.device, table.corner, table.process) == (device, corner, swept[corner]["process"])
+            assert table.temp == swept[corner]["temp"]
             expected = len(tables.LENGTHS[device]) * len(tables.VDS) * len(tables.VSB) * len(tables.gate_values(device))
             assert len(table.data) == expected
 
@@ -187,8 +189,8 @@ def test_an_unknown_device_is_refused():
 
 
 def test_an_unknown_corner_is_refused(tmp_path):
-    with pytest.raises(tables.TableError, match=r"no corner 'sf_0c'"):
-        tables.build(tmp_path, ["nfet_01v8_lvt"], ["sf_0c"])
+    with pytest.raises(tables.TableError, match=r"no corner 'sf_25c'"):
+        tables.build(tmp_path, ["nfet_01v8_lvt"], ["sf_25c"])
 
 
 def test_the_deck_sweeps_a_pfet_with_negative_voltages():

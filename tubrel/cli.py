@@ -40,7 +40,7 @@ def main(argv=None):
 
     sweep = commands.add_parser("tables", help="sweep the kit's devices into tests/cases/tables/")
     sweep.add_argument("--device", action="append", help="one device (default: every device)")
-    sweep.add_argument("--corner", action="append", help="one corner of the specification (default: every corner)")
+    sweep.add_argument("--corner", action="append", help="one corner of the specification or a crossed section such as sf_0c (default: every one)")
     sweep.add_argument("--output", default=str(tables.OUTPUT))
     sweep.add_argument("--workers", type=int)
 

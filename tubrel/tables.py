@@ -1,7 +1,8 @@
 """Device tables: ngspice sweeps of the kit's devices, and the loader that reads them back.
 
 `tubrel tables` renders one deck per device and corner from templates/tables/sweep.sp.j2,
-runs them in parallel, and writes one compressed CSV per device and corner. Each row is one
+runs them in parallel, and writes one compressed CSV per device and corner, at the
+specification's corners and at the kit's crossed sections sf and fs. Each row is one
 bias point (L, VDS, VSB, VGS) of a single 10 um finger, with ID, gm, gds, gmb, cgg and the
 drain noise current density at 100 Hz, 1 kHz and 10 kHz. The loader refuses a file that
 it cannot read whole, naming the file and the column.
@@ -58,6 +59,11 @@ COLUMNS = (
     ("gmb", "S"), ("cgg", "F"), ("sid_100hz", "A2/Hz"), ("sid_1khz", "A2/Hz"), ("sid_10khz", "A2/Hz"),
 )
 HEADER_KEYS = ("device", "corner", "process", "temp", "finger_um")
+# The kit's crossed sections, for the headroom of the sizing step outside the binding corners
+CROSSINGS = {
+    f"{process}_{temp}c": {"name": f"{process}_{temp}c", "process": process, "temp": temp}
+    for process in ("sf", "fs") for temp in (0, 50)
+}
 NOISE = re.compile(r"^noise (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -89,6 +95,11 @@ def corners(limits=LIMITS):
     if not entries:
         raise TableError(f"{limits}: no [[corner]] entries")
     return {entry["name"]: entry for entry in entries}
+
+
+def swept_corners(limits=LIMITS):
+    """Every corner that `tubrel tables` sweeps: the specification's and the crossed sections."""
+    return {**corners(limits), **CROSSINGS}
 
 
 def table_path(device, corner, output=OUTPUT):
@@ -206,7 +217,7 @@ def write(path, device, corner, rows):
 
 
 def build(output=OUTPUT, devices=None, corner_names=None, workers=None, folder=ROOT / "build" / "tables", report=print):
-    every = corners()
+    every = swept_corners()
     devices = list(LENGTHS) if not devices else devices
     corner_names = list(every) if not corner_names else corner_names
     for device in devices:
@@ -214,7 +225,7 @@ def build(output=OUTPUT, devices=None, corner_names=None, workers=None, folder=R
             raise TableError(f"tables: no sweep for device '{device}' ({', '.join(LENGTHS)})")
     for name in corner_names:
         if name not in every:
-            raise TableError(f"tables: no corner '{name}' in {LIMITS.name} ({', '.join(every)})")
+            raise TableError(f"tables: no corner '{name}' in {LIMITS.name} or the crossed sections ({', '.join(every)})")
     jobs = [(device, every[name]) for device in devices for name in corner_names]
     workers = workers or min(len(jobs), os.cpu_count() or 1)
 
