@@ -1,0 +1,268 @@
+"""Loads the specification file that `tubrel size` reads, and refuses what it cannot use.
+
+Every quantity is written with its unit ("0.35 uA"), and is returned in SI units. The rows
+must agree with the locked limits in signoff/vga.limits.toml by figure, unit and limit, and the
+corners with its corners. Every message names the file and the field.
+"""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vga.limits.toml"
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
+QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkM]?)(A|V|F|Hz|m)\s*")
+KINDS = {"A": "a current", "V": "a voltage", "F": "a capacitance", "Hz": "a frequency", "m": "a length"}
+
+GROUPS = ("pair", "degeneration", "pmos_load", "pmos_cascode", "nmos_mirror", "nmos_cascode",
+          "unit", "pmos_diode", "pmos_stack", "nmos_stack")
+FIXED = ("pmos_triode", "nmos_triode")
+TOPOLOGY = {"ota1_cells": 3, "ota2_cells": 1}
+COUNTS = ("iin1_reference_units", "iin2_reference_units", "ota1_tail_units", "ota2_tail_units", "sink_units")
+ROWS = ("supply_current", "gain_range", "gain_error_r1", "gain_error_r3p16", "gain_error_r10",
+        "bandwidth", "thd", "input_noise", "area")
+# Rows whose figure is a magnitude, so that a negative limit is a mistake
+SIGNED_UNITS = ("dB",)
+TOP = ("kit", "cell", "supply", "load", "input_common_mode", "control", "signal", "noise_band", "rows",
+       "corners", "crossings", "topology", "groups", "fixed")
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    device: str
+    length: float
+    finger: float
+    ic: float
+
+
+@dataclass
+class Spec:
+    path: Path
+    kit: str
+    cell: str
+    supply: float
+    load: float
+    common_mode: float
+    i2: float
+    ratios: list
+    signal: float
+    band: tuple
+    rows: dict
+    corners: dict
+    crossings: list
+    topology: dict
+    groups: dict
+    fixed: dict
+
+
+class Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, field, reason):
+        raise SpecError(f"{self.path}: {field}: {reason}")
+
+    def mapping(self, value, field, keys, optional=()):
+        if not isinstance(value, dict):
+            self.fail(field, "expected a mapping")
+        for key in value:
+            if key not in keys and key not in optional:
+                self.fail(f"{field}.{key}" if field else key, "unknown field")
+        for key in keys:
+            if key not in value:
+                self.fail(f"{field}.{key}" if field else key, "missing")
+        return value
+
+    def quantity(self, value, field, unit, positive=True):
+        if isinstance(value, bool) or isinstance(value, (int, float)):
+            self.fail(field, f"{value!r} has no unit (expected {KINDS[unit]} in {unit} with an SI prefix)")
+        match = QUANTITY.fullmatch(value) if isinstance(value, str) else None
+        if not match:
+            self.fail(field, f"{value!r} is not a number with a unit (expected {KINDS[unit]}, for example '1.2 {unit}')")
+        if match[3] != unit:
+            self.fail(field, f"{value!r} is {KINDS[match[3]]}, expected {KINDS[unit]} in {unit}")
+        number = float(match[1]) * PREFIXES[match[2]]
+        if not math.isfinite(number) or (positive and number <= 0):
+            self.fail(field, f"{value!r} must be a positive {KINDS[unit][2:]}")
+        return number
+
+    def number(self, value, field, positive=True, whole=False):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(field, f"{value!r} is not a number")
+        if whole and not isinstance(value, int):
+            self.fail(field, f"{value!r} is not a whole number")
+        if positive and value <= 0:
+            self.fail(field, f"{value!r} must be positive")
+        return value
+
+
+def read_limits(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not readable as TOML ({error})") from error
+    rows = {entry["name"]: entry for entry in limits.get("spec", [])}
+    corners = {entry["name"]: entry for entry in limits.get("corner", [])}
+    if not rows or not corners:
+        raise SpecError(f"{path}: no [[spec]] or no [[corner]] entries")
+    return limits, rows, corners
+
+
+def check_rows(reader, rows, locked, limits_path):
+    reader.mapping(rows, "rows", ROWS)
+    checked = {}
+    for name in ROWS:
+        field = f"rows.{name}"
+        row = reader.mapping(rows[name], field, ("figure", "unit"), ("min", "max"))
+        if "min" not in row and "max" not in row:
+            reader.fail(field, "has neither min nor max")
+        for bound in ("min", "max"):
+            if bound in row:
+                reader.number(row[bound], f"{field}.{bound}", positive=False)
+                if row[bound] < 0 and row["unit"] not in SIGNED_UNITS:
+                    reader.fail(f"{field}.{bound}", f"a negative limit ({row[bound]} {row['unit']}) for a figure that cannot be negative")
+        if name not in locked:
+            reader.fail(field, f"no row of that name in {limits_path}")
+        lock = locked[name]
+        for key in ("figure", "unit", "min", "max"):
+            if row.get(key) != lock.get(key):
+                reader.fail(f"{field}.{key}", f"{row.get(key)!r} differs from {lock.get(key)!r} in {limits_path}")
+        checked[name] = dict(row)
+    return checked
+
+
+def check_group(reader, value, field, fixed=False):
+    keys = ("device", "w", "l") if fixed else ("device", "l", "finger", "ic")
+    value = reader.mapping(value, field, keys)
+    device = value["device"]
+    if device not in kit.DEVICES:
+        reader.fail(f"{field}.device", f"{device!r} is not a device that Tubrel sizes ({', '.join(kit.DEVICES)})")
+    length = round(reader.quantity(value["l"], f"{field}.l", "m") * 1e6, 6)
+    if fixed:
+        width = round(reader.quantity(value["w"], f"{field}.w", "m") * 1e6, 6)
+        reason = kit.DEVICES[device].outside_bins(length, width)
+        if reason:
+            reader.fail(field, reason)
+        return {"device": device, "w": width, "l": length, "nf": 1}
+    finger = round(reader.quantity(value["finger"], f"{field}.finger", "m") * 1e6, 6)
+    reason = kit.DEVICES[device].outside_bins(length, finger)
+    if reason:
+        reader.fail(field, reason)
+    ic = reader.number(value["ic"], f"{field}.ic")
+    if ic >= 100:
+        reader.fail(f"{field}.ic", f"{ic} is past strong inversion (an inversion coefficient, not a current)")
+    return Group(device, length, finger, ic)
+
+
+def check(data, path, limits_path=LIMITS):
+    reader = Reader(path)
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: expected a mapping at the top level")
+    reader.mapping(data, "", TOP)
+    if data["kit"] != sizes.KIT:
+        reader.fail("kit", f"{data['kit']!r} is not supported (only {sizes.KIT})")
+    if not isinstance(data["cell"], str) or not sizes.CELL_NAME.fullmatch(data["cell"]):
+        reader.fail("cell", f"{data['cell']!r} is not a cell name")
+    _, locked_rows, locked_corners = read_limits(limits_path)
+
+    supply = reader.quantity(data["supply"], "supply", "V")
+    load = reader.quantity(data["load"], "load", "F")
+    common_mode = reader.quantity(data["input_common_mode"], "input_common_mode", "V")
+    if common_mode >= supply:
+        reader.fail("input_common_mode", "lies at or above the supply")
+    control = reader.mapping(data["control"], "control", ("i2", "ratios"))
+    i2 = reader.quantity(control["i2"], "control.i2", "A")
+    if not 1e-9 <= i2 <= 1e-4:
+        reader.fail("control.i2", f"{i2:.3g} A lies outside 1 nA to 100 uA")
+    ratios = control["ratios"]
+    if not isinstance(ratios, list) or len(ratios) < 2:
+        reader.fail("control.ratios", "expected a list of at least two ratios")
+    ratios = [reader.number(ratio, f"control.ratios[{index}]") for index, ratio in enumerate(ratios)]
+    if ratios != sorted(set(ratios)):
+        reader.fail("control.ratios", "the ratios must rise and differ")
+    for needed in (1, 3.16, 10):
+        if needed not in ratios:
+            reader.fail("control.ratios", f"the gain error rows need the ratio {needed}")
+    signal = reader.quantity(data["signal"], "signal", "V")
+    band = data["noise_band"]
+    if not isinstance(band, list) or len(band) != 2:
+        reader.fail("noise_band", "expected a list of two frequencies")
+    band = tuple(reader.quantity(value, f"noise_band[{index}]", "Hz") for index, value in enumerate(band))
+    if band[0] >= band[1]:
+        reader.fail("noise_band", "the lower edge must lie below the upper one")
+
+    rows = check_rows(reader, data["rows"], locked_rows, limits_path)
+
+    corners = reader.mapping(data["corners"], "corners", tuple(locked_corners))
+    checked_corners = {}
+    for name, corner in corners.items():
+        corner = reader.mapping(corner, f"corners.{name}", ("process", "temp"))
+        for key in ("process", "temp"):
+            if corner[key] != locked_corners[name][key]:
+                reader.fail(f"corners.{name}.{key}", f"{corner[key]!r} differs from {locked_corners[name][key]!r} in {limits_path}")
+        checked_corners[name] = {"name": name, "process": corner["process"], "temp": corner["temp"],
+                                 "supply": locked_corners[name]["vdd"]}
+
+    crossings = data["crossings"]
+    if not isinstance(crossings, list) or not crossings:
+        reader.fail("crossings", "expected a list of points")
+    checked_crossings = []
+    for index, point in enumerate(crossings):
+        field = f"crossings[{index}]"
+        point = reader.mapping(point, field, ("process", "temp", "supply"))
+        if point["process"] not in ("tt", "ss", "ff", "sf", "fs"):
+            reader.fail(f"{field}.process", f"{point['process']!r} is not a section of the kit")
+        temp = reader.number(point["temp"], f"{field}.temp", positive=False)
+        volts = reader.quantity(point["supply"], f"{field}.supply", "V")
+        checked_crossings.append({"name": f"{point['process']}_{temp:g}c_{volts:g}v", "process": point["process"],
+                                  "temp": temp, "supply": volts})
+
+    topology = reader.mapping(data["topology"], "topology", (*TOPOLOGY, *COUNTS))
+    for key, drawn in TOPOLOGY.items():
+        if topology[key] != drawn:
+            reader.fail(f"topology.{key}", f"{topology[key]!r}, but the {data['cell']} template draws {drawn}")
+    for key in COUNTS:
+        reader.number(topology[key], f"topology.{key}", whole=True)
+
+    groups = reader.mapping(data["groups"], "groups", GROUPS)
+    groups = {name: check_group(reader, groups[name], f"groups.{name}") for name in GROUPS}
+    fixed = reader.mapping(data["fixed"], "fixed", FIXED)
+    fixed = {name: check_group(reader, fixed[name], f"fixed.{name}", fixed=True) for name in FIXED}
+
+    return Spec(Path(path), data["kit"], data["cell"], supply, load, common_mode, i2, ratios, signal, band, rows,
+                checked_corners, checked_crossings, dict(topology), groups, fixed)
+
+
+def load(path, limits_path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such specification file")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise SpecError(sizes.undecodable(path, error)) from error
+    try:
+        data = yaml.load(text, Loader=sizes.UniqueKeyLoader)
+    except yaml.YAMLError as error:
+        reason = getattr(error, "problem", None) or getattr(error, "reason", None) or error.__class__.__name__
+        place = sizes.where_in(text, error)
+        prefix = f"{path}:{place[0]}:{place[1]}" if place else str(path)
+        raise SpecError(f"{prefix}: not readable as YAML ({reason})") from error
+    return check(data, path, limits_path)
