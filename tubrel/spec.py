@@ -29,7 +29,7 @@ TOPOLOGY = {"ota1_cells": 3, "ota2_cells": 1}
 COUNTS = ("iin1_reference_units", "iin2_reference_units", "ota1_tail_units", "ota2_tail_units", "sink_units")
 ROWS = ("supply_current", "gain_range", "gain_error_r1", "gain_error_r3p16", "gain_error_r10",
         "bandwidth", "thd", "input_noise", "area")
-# Rows whose figure is a magnitude, so that a negative limit is a mistake
+# Only a row in these units can have a negative limit, because every other figure is a magnitude
 SIGNED_UNITS = ("dB",)
 TOP = ("kit", "cell", "supply", "load", "input_common_mode", "control", "signal", "noise_band", "rows",
        "corners", "crossings", "topology", "groups", "fixed")
@@ -150,7 +150,7 @@ def check_group(reader, value, field, fixed=False):
     keys = ("device", "w", "l") if fixed else ("device", "l", "finger", "ic")
     value = reader.mapping(value, field, keys)
     device = value["device"]
-    if device not in kit.DEVICES:
+    if not isinstance(device, str) or device not in kit.DEVICES:
         reader.fail(f"{field}.device", f"{device!r} is not a device that Tubrel sizes ({', '.join(kit.DEVICES)})")
     length = round(reader.quantity(value["l"], f"{field}.l", "m") * 1e6, 6)
     if fixed:
@@ -234,6 +234,7 @@ def check(data, path, limits_path=LIMITS):
 
     topology = reader.mapping(data["topology"], "topology", (*TOPOLOGY, *COUNTS))
     for key, drawn in TOPOLOGY.items():
+        reader.number(topology[key], f"topology.{key}", whole=True)
         if topology[key] != drawn:
             reader.fail(f"topology.{key}", f"{topology[key]!r}, but the {data['cell']} template draws {drawn}")
     for key in COUNTS:
@@ -250,6 +251,8 @@ def check(data, path, limits_path=LIMITS):
 
 def load(path, limits_path=LIMITS):
     path = Path(path)
+    if path.is_dir():
+        raise SpecError(f"{path}: is a folder, not a specification file")
     if not path.is_file():
         raise SpecError(f"{path}: no such specification file")
     try:
