@@ -47,7 +47,7 @@ def test_every_device_and_corner_has_a_table():
             table = tables.load(tables.table_path(device, corner))
             assert (table.device, table.corner, table.process) == (device, corner, swept[corner]["process"])
             assert table.temp == swept[corner]["temp"]
-            expected = len(tables.LENGTHS[device]) * len(tables.VDS) * len(tables.VSB) * len(tables.gate_values(device))
+            expected = len(tables.LENGTHS[device]) * len(tables.VDS) * len(tables.body_biases(device)) * len(tables.gate_values(device))
             assert len(table.data) == expected
 
 

@@ -32,7 +32,7 @@ def test_weak_inversion_gm_id_is_within_five_percent_of_the_limit(loaded):
     for (device, corner), table in loaded.items():
         for length, vds, vsb, n, peak, error in acceptance.slope_checks(table):
             results.append((f"{device} {corner} l {length:g} vds {vds:g} vsb {vsb:g} n {n:.3f} peak {peak:.2f} /V", error))
-    assert len(results) == sum(len(lengths) for lengths in tables.LENGTHS.values()) * len(CORNERS) * len(tables.VDS) * len(tables.VSB)
+    assert len(results) == sum(len(lengths) * len(tables.body_biases(device)) for device, lengths in tables.LENGTHS.items()) * len(CORNERS) * len(tables.VDS)
     assert acceptance.misses(results, acceptance.SLOPE_LIMIT) == []
 
 

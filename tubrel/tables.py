@@ -43,6 +43,8 @@ LENGTHS = {
 }
 VDS = (0.1, 0.2, 0.4, 0.6)
 VSB = (0, 0.2, 0.4)
+# The native pair's source sits 0.5 to 0.7 V above its body at the fast corners
+BODY = {"nfet_03v3_nvt": (0, 0.2, 0.4, 0.6, 0.8)}
 GATE_STEP = 0.02
 # Each sweep starts below the peak of gm/ID, which the hot, fast and short devices reach
 # only with the gate driven past the source.
@@ -117,10 +119,15 @@ def check_lengths(device, lengths):
         sizes.check_device(f"tables: {device}", {"device": device, "w": FINGER_UM, "l": length, "nf": 1})
 
 
-def render(device, corner, lengths=None, vds_values=VDS, vsb_values=VSB):
+def body_biases(device):
+    return BODY.get(device, VSB)
+
+
+def render(device, corner, lengths=None, vds_values=VDS, vsb_values=None):
     if device not in LENGTHS:
         raise TableError(f"tables: no sweep for device '{device}' ({', '.join(LENGTHS)})")
     lengths = LENGTHS[device] if lengths is None else lengths
+    vsb_values = body_biases(device) if vsb_values is None else vsb_values
     check_lengths(device, lengths)
     sign = POLARITY[device]
     values = gate_values(device)
@@ -166,7 +173,7 @@ def read_sweep(path, lengths, gates):
     return values
 
 
-def sweep(device, corner, folder, lengths=None, vds_values=VDS, vsb_values=VSB, timeout=1800):
+def sweep(device, corner, folder, lengths=None, vds_values=VDS, vsb_values=None, timeout=1800):
     """Runs one device at one corner and returns the table rows, in COLUMNS order."""
     lengths = LENGTHS[device] if lengths is None else lengths
     deck, biases = render(device, corner, lengths, vds_values, vsb_values)
