@@ -1,10 +1,14 @@
 PYTHON ?= python3
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all netlist views layout tables signoff test setup clean
+.PHONY: all sizes netlist views layout tables signoff test setup clean
 .NOTPARALLEL:
 
 all: netlist layout signoff
+
+# size the VGA from its specification, and refresh the committed sizes and netlist
+sizes: setup
+	$(PYTHON) -m tubrel.cli size design/vga.yaml --sizes design/vga.sizes.yaml --netlist cells/vga.spice
 
 netlist: setup
 	$(PYTHON) -m tubrel.cli netlist --output build/cells/vga.spice

@@ -1,10 +1,10 @@
-"""Command line: tubrel netlist, tubrel layout, tubrel tables."""
+"""Command line: tubrel size, tubrel netlist, tubrel layout, tubrel tables."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import layout, netlist, sizes, spice, tables
+from . import kit, layout, netlist, size, sizes, spec, spice, tables
 
 NETLIST = "build/cells/vga.spice"
 
@@ -30,6 +30,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tubrel")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    choose = commands.add_parser("size", help="size the VGA from its specification file, and print the predictions")
+    choose.add_argument("specification", help="for example design/vga.yaml")
+    choose.add_argument("--sizes", default="design/vga.sizes.yaml", help="the sizes file to write")
+    choose.add_argument("--netlist", default="cells/vga.spice", help="the netlist to refresh from the sizes")
+
     render = commands.add_parser("netlist", help=f"render {NETLIST} from the sizes")
     render.add_argument("--sizes", default="design/vga.sizes.yaml")
     render.add_argument("--output", default=NETLIST)
@@ -46,7 +51,14 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "netlist":
+        if arguments.command == "size":
+            result = size.build(arguments.specification, arguments.sizes, arguments.netlist)
+            print(size.report(result))
+            print(f"tubrel: wrote {arguments.sizes} and {arguments.netlist}")
+            if result.misses:
+                print(f"tubrel: {arguments.specification}: {len(result.misses)} headroom misses", file=sys.stderr)
+                return 1
+        elif arguments.command == "netlist":
             netlist.build(arguments.sizes, arguments.output)
         elif arguments.command == "layout":
             check_text(arguments.netlist)
@@ -60,7 +72,8 @@ def main(argv=None):
                 raise tables.TableError(f"tables: --workers {arguments.workers} is not a positive count")
             tables.build(arguments.output, arguments.device, arguments.corner, arguments.workers,
                          report=lambda line: print(line, flush=True))
-    except (sizes.SizesError, layout.LayoutError, tables.TableError, spice.SpiceError) as error:
+    except (sizes.SizesError, spec.SpecError, size.SizeError, kit.KitError, layout.LayoutError, tables.TableError,
+            spice.SpiceError) as error:
         print(f"tubrel: {error}", file=sys.stderr)
         return 1
     except OSError as error:

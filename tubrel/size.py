@@ -1,0 +1,650 @@
+"""Sizes the VGA from its specification file with the device tables, and predicts its figures.
+
+Each device group gets the width that puts it at its target inversion coefficient at its
+greatest current, at the corner that needs the widest device, in whole fingers. OTA1's tail
+units are then trimmed so that the predicted gain error is centred over the corners. From the
+tables we predict, at every corner, each cell's operating point and headroom, the gain law with
+a mismatch spread from the kit's Pelgrom coefficients, the input noise as a sum over every
+device, and the bandwidth with OTA2's mirror poles.
+"""
+
+import math
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy
+import yaml
+
+from . import ekv, kit, netlist, sizes, spec, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design" / "vga.sizes.yaml"
+NETLIST = ROOT / "cells" / "vga.spice"
+
+# Power floor of a class-A stage, at room temperature
+FLOOR_KELVIN = 300.0
+# Expected greatest of 40 standard normal samples, for the worst of the 40-sample mismatch bench
+SAMPLES = 40
+TRIM_STEP = 0.01
+# Nominal VDS of the mirror devices and cascodes under the low-voltage cascode bias
+MIRROR_VDS = 0.2
+LEAST_VDS_UT = 4
+TOLERANCE = 0.25
+# how far past the table's greatest VSB a bias may be extrapolated, in V
+EXTEND = 0.3
+
+
+class SizeError(ValueError):
+    pass
+
+
+# table reading
+
+def nearest(grid, value):
+    return min(grid, key=lambda entry: abs(entry - value))
+
+
+class Device:
+    """One kit device at one corner, read from its table per um of width."""
+
+    LOG = ("id", "gm", "gmb", "gds", "sid_100hz", "sid_1khz", "sid_10khz")
+
+    def __init__(self, table):
+        self.path = table.path
+        self.name = table.device
+        self.corner = table.corner
+        self.temp = table.temp
+        self.ut = ekv.thermal_voltage(table.temp)
+        self.sweeps = {}
+        for (length, vds, vsb), group in table.data.groupby(["l", "vds", "vsb"]):
+            group = group.sort_values("vgs")
+            columns = {name: numpy.log(group[name].to_numpy() / table.finger_um) for name in self.LOG}
+            columns["cgg"] = group["cgg"].to_numpy() / table.finger_um
+            columns["vgs"] = group["vgs"].to_numpy()
+            self.sweeps[round(length, 4), round(vds, 4), round(vsb, 4)] = columns
+        self.lengths = sorted({key[0] for key in self.sweeps})
+        self.vds_grid = sorted({key[1] for key in self.sweeps})
+        self.vsb_grid = sorted({key[2] for key in self.sweeps})
+
+    def check_length(self, length):
+        if not any(abs(length - grid) < 1e-6 for grid in self.lengths):
+            raise SizeError(f"{self.path}: no sweep at l = {length:g} um "
+                            f"(swept at {', '.join(f'{grid:g}' for grid in self.lengths)} um)")
+        return nearest(self.lengths, length)
+
+    def _weights(self, grid, value, extend):
+        # linear between neighbours, and outward from the last two within `extend` V
+        if value <= grid[0]:
+            return [(grid[0], 1.0)]
+        if value >= grid[-1]:
+            if value > grid[-1] + extend:
+                raise SizeError(f"{self.path}: a bias of {value:.3f} V lies beyond the table's {grid[-1]:g} V")
+            low, high = grid[-2], grid[-1]
+        else:
+            high = next(entry for entry in grid if entry >= value)
+            low = grid[grid.index(high) - 1]
+        share = (value - low) / (high - low)
+        return [(low, 1 - share), (high, share)]
+
+    def curve(self, length, vds, vsb, names=None):
+        """Columns against VGS at one VDS and VSB, per um of width, logarithms for LOG."""
+        length = self.check_length(length)
+        shortfall = 0.0
+        if vds < self.vds_grid[0]:
+            # below the table's least VDS, by the weak-inversion drain factor
+            shortfall = math.log((1 - math.exp(-max(vds, 1e-4) / self.ut)) / (1 - math.exp(-self.vds_grid[0] / self.ut)))
+            vds = self.vds_grid[0]
+        total = {}
+        for vds_grid, vds_weight in self._weights(self.vds_grid, vds, extend=10):
+            for vsb_grid, vsb_weight in self._weights(self.vsb_grid, vsb, extend=EXTEND):
+                sweep = self.sweeps[length, vds_grid, vsb_grid]
+                for name in names or sweep:
+                    total[name] = total.get(name, 0.0) + vds_weight * vsb_weight * sweep[name]
+        for name in ("id", "gm", "gmb"):
+            if name in total:
+                total[name] = total[name] + shortfall
+        return total
+
+    def point(self, length, vgs, vds, vsb, names=(*LOG, "cgg")):
+        """Columns at one bias, per um of width."""
+        curve = self.curve(length, vds, vsb, (*names, "vgs"))
+        if not curve["vgs"][0] <= vgs <= curve["vgs"][-1]:
+            raise SizeError(f"{self.path}: VGS of {vgs:.3f} V lies outside the swept {curve['vgs'][0]:g} to {curve['vgs'][-1]:g} V")
+        return {name: (math.exp if name in self.LOG else float)(numpy.interp(vgs, curve["vgs"], curve[name]))
+                for name in names}
+
+    def vgs_for(self, length, current, vds, vsb):
+        """The VGS at which one um of width carries this current."""
+        curve = self.curve(length, vds, vsb, ("id", "vgs"))
+        target = math.log(current)
+        if not curve["id"][0] < target < curve["id"][-1]:
+            raise SizeError(f"{self.path}: {current:.3g} A/um at l = {length:g} um lies outside the sweep")
+        return float(numpy.interp(target, curve["id"], curve["vgs"]))
+
+    def specific_current(self, length, vds=MIRROR_VDS, vsb=0.0):
+        """IS per square of W/L from the table's gm/ID curve, as use case 1 finds it."""
+        length = self.check_length(length)
+        sweep = self.sweeps[length, nearest(self.vds_grid, vds), nearest(self.vsb_grid, vsb)]
+        drain, slope = numpy.exp(sweep["id"]), numpy.exp(sweep["gm"] - sweep["id"])
+        n = ekv.slope_factor(sweep["vgs"], drain, self.temp)
+        start = int(slope.argmax())
+        # the stored columns are per um of width, so ID/(W/L) is the stored ID times L
+        return ekv.specific_current_per_square(drain[start:] * length, slope[start:], n, self.ut)
+
+
+@lru_cache(maxsize=None)
+def device(name, corner, folder=str(tables.OUTPUT)):
+    return Device(tables.load(tables.table_path(name, corner, folder)))
+
+
+# sizes from the targets
+
+def group_currents(specification, ratio, split):
+    """The greatest current of each group, in A, at one ratio, with `split` the share of a
+    cell's tail current in each pair branch."""
+    topology = specification.topology
+    iin1 = ratio * specification.i2 / 4
+    iin2 = specification.i2 / 4
+    tail1 = iin1 * topology["ota1_tail_units"] / topology["iin1_reference_units"]
+    branch = split * tail1
+    unit = max(iin1 / topology["iin1_reference_units"], iin2 / topology["iin2_reference_units"])
+    bias = iin2 * topology["sink_units"] / topology["iin2_reference_units"]
+    return {"pair": branch, "degeneration": branch, "pmos_load": branch, "pmos_cascode": branch,
+            "nmos_mirror": branch, "nmos_cascode": branch, "unit": unit,
+            "pmos_diode": bias, "pmos_stack": bias, "nmos_stack": bias}
+
+
+def whole_fingers(width, finger):
+    return max(1, round(width / finger))
+
+
+def size_groups(specification, split, corners, folder=str(tables.OUTPUT)):
+    """Width of each group at its target, the widest over the corners, in whole fingers."""
+    currents = group_currents(specification, max(specification.ratios), split)
+    chosen = {}
+    for name, group in specification.groups.items():
+        widest = 0.0
+        for corner in corners:
+            per_square = device(group.device, corner, folder).specific_current(group.length)
+            widest = max(widest, currents[name] * group.length / (group.ic * per_square))
+        fingers = whole_fingers(widest, group.finger)
+        chosen[name] = {"device": group.device, "w": round(fingers * group.finger, 4), "l": group.length, "nf": fingers,
+                        "needed": widest, "current": currents[name]}
+    return chosen
+
+
+# one OTA cell
+
+@dataclass
+class Cell:
+    tail: float
+    branch: float
+    bump: float
+    source: float
+    tail_vds: float
+    pair_vds: float
+    gm: float
+    output_conductance: float
+    noise: numpy.ndarray
+    poles_a: list = field(default_factory=list)
+    poles_b: list = field(default_factory=list)
+    input_capacitance: float = 0.0
+
+
+def solve(function, low, high, count=32):
+    """Bisection of a function that rises through zero between low and high."""
+    if function(low) > 0 or function(high) < 0:
+        raise SizeError("no operating point inside the table's range")
+    for _ in range(count):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def cell(sizes_, corner, supply, common_mode, tail, folder=str(tables.OUTPUT)):
+    """Operating point, transconductance, noise and poles of one OTA cell at a tail current."""
+    ota = sizes_["ota"]
+    pair, diode, load = ota["pair"], ota["degeneration"], ota["pmos_load"]
+    bump = ota["bump"]
+    pair_model = device(pair["device"], corner, folder)
+    diode_model = device(diode["device"], corner, folder)
+    load_model = device(load["device"], corner, folder)
+
+    def stack(branch):
+        load_vsg = load_model.vgs_for(load["l"], branch / load["w"], MIRROR_VDS, 0.0)
+        drain = supply - load_vsg
+        source = common_mode
+        for _ in range(12):
+            vgs = pair_model.vgs_for(pair["l"], branch / pair["w"], max(drain - source, 0.02), source)
+            source = 0.5 * source + 0.5 * (common_mode - vgs)
+        tail_node = 0.2
+        for _ in range(12):
+            vgs = diode_model.vgs_for(diode["l"], branch / diode["w"], max(source - tail_node, 0.02), max(tail_node, 0))
+            tail_node = 0.5 * tail_node + 0.5 * (source - vgs)
+        if tail_node <= 0:
+            raise SizeError(f"{corner}: the tail node falls to {tail_node:.3f} V at a branch current of {branch:.3g} A")
+
+        def mismatch(middle):
+            lower = diode_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"]
+            upper = diode_model.point(bump["l"], source - middle, supply - middle, middle, ("id",))["id"]
+            return lower - upper
+
+        middle = solve(mismatch, tail_node + 1e-4, min(source - 1e-4, diode_model.vsb_grid[-1] + EXTEND))
+        bump_current = diode_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"] * bump["w"]
+        return source, tail_node, drain, bump_current
+
+    def excess(log_branch):
+        branch = math.exp(log_branch)
+        bump_current = stack(branch)[3]
+        return 2 * branch + 2 * bump_current - tail
+
+    branch = math.exp(solve(excess, math.log(tail * 0.05), math.log(tail * 0.499)))
+    source, tail_node, drain, bump_current = stack(branch)
+
+    # small signal, per half cell with the tail as a differential ground
+    at_pair = pair_model.point(pair["l"], common_mode - source, drain - source, source)
+    at_diode = diode_model.point(diode["l"], source - tail_node, source - tail_node, tail_node)
+    gm_pair, gmb_pair, gds_pair = (at_pair[name] * pair["w"] for name in ("gm", "gmb", "gds"))
+    gm_diode, gds_diode = (at_diode[name] * diode["w"] for name in ("gm", "gds"))
+    into_source = gm_pair + gmb_pair + gds_pair + gm_diode + gds_diode
+    gm = gm_pair * (gm_diode + gds_diode) / into_source
+    pair_share = (gm_diode + gds_diode) / into_source
+    diode_share = (gm_pair + gmb_pair + gds_pair) / into_source
+
+    mirrors = {}
+    for name, vds, vsb in (("pmos_load", MIRROR_VDS, 0.0), ("pmos_cascode", MIRROR_VDS, MIRROR_VDS),
+                           ("nmos_mirror", MIRROR_VDS, 0.0), ("nmos_cascode", MIRROR_VDS, MIRROR_VDS)):
+        size = ota[name]
+        model = device(size["device"], corner, folder)
+        vgs = model.vgs_for(size["l"], branch / size["w"], vds, vsb)
+        mirrors[name] = {key: value * size["w"] for key, value in model.point(size["l"], vgs, vds, vsb).items()}
+    noise_columns = ("sid_100hz", "sid_1khz", "sid_10khz")
+
+    def density(values):
+        return numpy.array([values[name] for name in noise_columns])
+
+    def cascode_share(cascode, below):
+        return below["gds"] / (cascode["gm"] + cascode["gmb"] + below["gds"])
+
+    noise = 2 * (pair_share ** 2 * density(at_pair) * pair["w"] + diode_share ** 2 * density(at_diode) * diode["w"])
+    noise = noise + 4 * density(mirrors["pmos_load"]) + 2 * density(mirrors["nmos_mirror"])
+    noise = noise + 4 * cascode_share(mirrors["pmos_cascode"], mirrors["pmos_load"]) ** 2 * density(mirrors["pmos_cascode"])
+    noise = noise + 2 * cascode_share(mirrors["nmos_cascode"], mirrors["nmos_mirror"]) ** 2 * density(mirrors["nmos_cascode"])
+
+    # The diode nodes carry the gates of a diode and its copy. Each cascode's source node is
+    # taken as its own gate capacitance, a pole well above the diodes'.
+    load_pole = mirrors["pmos_load"]["gm"] / (2 * mirrors["pmos_load"]["cgg"])
+    nmos_pole = mirrors["nmos_mirror"]["gm"] / (2 * mirrors["nmos_mirror"]["cgg"])
+    pcas_pole = (mirrors["pmos_cascode"]["gm"] + mirrors["pmos_cascode"]["gmb"]) / mirrors["pmos_cascode"]["cgg"]
+    ncas_pole = (mirrors["nmos_cascode"]["gm"] + mirrors["nmos_cascode"]["gmb"]) / mirrors["nmos_cascode"]["cgg"]
+    output_conductance = (mirrors["pmos_cascode"]["gds"] * mirrors["pmos_load"]["gds"]
+                          / (mirrors["pmos_cascode"]["gm"] + mirrors["pmos_cascode"]["gmb"])
+                          + mirrors["nmos_cascode"]["gds"] * mirrors["nmos_mirror"]["gds"]
+                          / (mirrors["nmos_cascode"]["gm"] + mirrors["nmos_cascode"]["gmb"]))
+    return Cell(tail, branch, bump_current, source, tail_node, drain - source, gm, output_conductance, noise,
+                poles_a=[load_pole, pcas_pole, pcas_pole],
+                poles_b=[load_pole, pcas_pole, pcas_pole, nmos_pole, ncas_pole, ncas_pole],
+                input_capacitance=at_pair["cgg"] * pair["w"])
+
+
+def cell_gain(cell_, frequency):
+    """A cell's transconductance at a frequency, with the poles of each mirror path."""
+    s = 2j * math.pi * frequency
+    side_a = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_a])
+    side_b = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_b])
+    return cell_.gm * (side_a + side_b) / 2
+
+
+# the block
+
+@dataclass
+class Corner:
+    name: str
+    supply: float
+    tails: dict
+    cells: dict
+    errors: dict
+    range_db: float
+    noise_uvrms: float
+    bandwidth_khz: float
+    supply_ua: float
+    sigma_db: dict
+    cells2: Cell
+
+
+def bank_factor(sizes_, corner, reference, tail_node, folder=str(tables.OUTPUT)):
+    """Tail current over reference current of one bank unit, for the tail's VDS against the diode's."""
+    unit = sizes_["bank"]["unit"]
+    model = device(unit["device"], corner, folder)
+    vgs = 0.4
+    for _ in range(30):
+        vgs = 0.5 * vgs + 0.5 * model.vgs_for(unit["l"], reference / unit["w"], vgs, 0.0)
+    return (model.point(unit["l"], vgs, tail_node, 0.0, ("id",))["id"]
+            / model.point(unit["l"], vgs, vgs, 0.0, ("id",))["id"]), vgs
+
+
+def tail_current(sizes_, specification, corner, supply, reference_total, references, tails, width, folder):
+    """A cell's tail current and its cell, iterated because the tail's VDS depends on it."""
+    reference = reference_total / references
+    ideal = reference * tails * width / sizes_["bank"]["unit"]["w"]
+    current = ideal
+    for _ in range(2):
+        one = cell(sizes_, corner, supply, specification.common_mode, current, folder)
+        factor, _ = bank_factor(sizes_, corner, reference, one.tail_vds, folder)
+        current = ideal * factor
+    return current, cell(sizes_, corner, supply, specification.common_mode, current, folder)
+
+
+def integrate(density, band):
+    """Integral over the band of a density known at 100 Hz, 1 kHz and 10 kHz, as a power law between them."""
+    frequencies = numpy.array([100.0, 1e3, 1e4])
+    low, high = band
+    if low < frequencies[0] or high > frequencies[-1]:
+        raise SizeError(f"the noise band {low:g} to {high:g} Hz lies outside the tables' 100 Hz to 10 kHz")
+    grid = numpy.geomspace(low, high, 400)
+    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequencies), numpy.log(density)))
+    return float(numpy.trapezoid(values, grid))
+
+
+def bandwidth(specification, ota1, ota2, load, output_conductance, cells1, cells2):
+    """The -3 dB frequency of Gm1(f)/(Go + jwC + Gm2(f)), found on a fine grid."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        return abs(cells1 * cell_gain(ota1, frequency) / (output_conductance + s * load + cells2 * cell_gain(ota2, frequency)))
+
+    start = gain(1.0)
+    target = start * 10 ** (-3 / 20)
+    grid = numpy.geomspace(10.0, 1e8, 3000)
+    values = numpy.array([gain(frequency) for frequency in grid])
+    below = numpy.nonzero(values < target)[0]
+    if not below.size:
+        raise SizeError("the predicted gain never falls 3 dB below its low-frequency value")
+    index = below[0]
+    low, high = grid[index - 1], grid[index]
+    return float(math.exp(numpy.interp(math.log(target), [math.log(values[index]), math.log(values[index - 1])],
+                                       [math.log(high), math.log(low)])))
+
+
+def expected_greatest(count=SAMPLES):
+    """Mean of the greatest of `count` standard normal samples."""
+    x = numpy.linspace(-8, 8, 16001)
+    density = numpy.exp(-x ** 2 / 2) / math.sqrt(2 * math.pi)
+    cumulative = numpy.cumsum(density) * (x[1] - x[0])
+    return float(numpy.trapezoid(x * count * density * cumulative ** (count - 1), x))
+
+
+def sigma_current(size, gm_id, corner):
+    """Relative sigma of a device's drain current from the kit's Pelgrom coefficients."""
+    coefficients = kit.pelgrom(size["device"], size["l"], size["w"] / size["nf"], size["nf"])
+    area = size["w"] * size["l"]
+    return math.sqrt((gm_id * coefficients.avt) ** 2 + coefficients.abeta ** 2) / math.sqrt(area)
+
+
+def gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder):
+    """Relative sigma of the gain from the bank and the cells' output mirrors."""
+    topology = specification.topology
+    bank = sizes_["bank"]
+    terms = []
+    unit_model = device(bank["unit"]["device"], corner, folder)
+    for current, count in ((references[0], topology["iin1_reference_units"]), (references[1], topology["iin2_reference_units"]),
+                           (ota1.tail / topology["ota1_tail_units"], topology["ota1_tail_units"] * topology["ota1_cells"]),
+                           (ota2.tail / topology["ota2_tail_units"], topology["ota2_tail_units"] * topology["ota2_cells"])):
+        size = bank["unit"]
+        vgs = unit_model.vgs_for(size["l"], current / size["w"], MIRROR_VDS, 0.0)
+        at = unit_model.point(size["l"], vgs, MIRROR_VDS, 0.0)
+        terms.append(sigma_current(size, at["gm"] / at["id"], corner) ** 2 / count)
+    for one, count in ((ota1, topology["ota1_cells"]), (ota2, topology["ota2_cells"])):
+        mirror = 0.0
+        for name, weight in (("pmos_load", 2), ("nmos_mirror", 1)):
+            size = sizes_["ota"][name]
+            model = device(size["device"], corner, folder)
+            vgs = model.vgs_for(size["l"], one.branch / size["w"], MIRROR_VDS, 0.0)
+            at = model.point(size["l"], vgs, MIRROR_VDS, 0.0)
+            # each mirror ratio holds two devices, and the output takes half of each ratio's error
+            mirror += weight * 2 * sigma_current(size, at["gm"] / at["id"], corner) ** 2 / 4
+        terms.append(mirror / count)
+    return math.sqrt(sum(terms))
+
+
+def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT), mismatch=True):
+    """Every predicted figure of the VGA at one corner."""
+    supply = specification.supply if supply is None else supply
+    topology = specification.topology
+    cells1, cells2 = topology["ota1_cells"], topology["ota2_cells"]
+    tail_width = sizes_["bank"]["ota1_tail_unit"]["w"]
+    iin2 = specification.i2 / 4
+    ota2_tail, ota2 = tail_current(sizes_, specification, corner, supply, iin2, topology["iin2_reference_units"],
+                                   topology["ota2_tail_units"], sizes_["bank"]["unit"]["w"], folder)
+    tails, cells, errors, sigma = {}, {}, {}, {}
+    gains = {}
+    for ratio in specification.ratios:
+        iin1 = ratio * iin2
+        tail, ota1 = tail_current(sizes_, specification, corner, supply, iin1, topology["iin1_reference_units"],
+                                  topology["ota1_tail_units"], tail_width, folder)
+        tails[ratio], cells[ratio] = tail, ota1
+        conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
+        gains[ratio] = cells1 * ota1.gm / (cells2 * ota2.gm + conductance)
+        errors[ratio] = 20 * math.log10(gains[ratio] / ratio)
+        if mismatch:
+            references = (iin1 / topology["iin1_reference_units"], iin2 / topology["iin2_reference_units"])
+            sigma[ratio] = 20 / math.log(10) * gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder)
+    top, bottom = max(specification.ratios), min(specification.ratios)
+    range_db = 20 * math.log10(gains[top] / gains[bottom])
+
+    ota1 = cells[top]
+    output_noise = cells1 * ota1.noise + cells2 * ota2.noise
+    noise = math.sqrt(integrate(output_noise / (cells1 * ota1.gm) ** 2, specification.band)) * 1e6
+    load = specification.load + ota2.input_capacitance
+    conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
+    bandwidth_khz = bandwidth(specification, ota1, ota2, load, conductance, cells1, cells2) / 1e3
+
+    iin1 = top * iin2
+    bias = 3 * iin2 * topology["sink_units"] / topology["iin2_reference_units"]
+    drawn = sum(count * (4 * one.branch + 2 * one.bump) for count, one in ((cells1, ota1), (cells2, ota2)))
+    supply_ua = (iin1 + iin2 + bias + drawn) * 1e6
+    return Corner(corner, supply, tails, cells, errors, range_db, noise, bandwidth_khz, supply_ua, sigma, ota2)
+
+
+# the whole step
+
+def headroom(sizes_, specification, point, folder=str(tables.OUTPUT)):
+    """Least tail and pair VDS over the control range at one corner or crossing, with UT."""
+    result = predict(sizes_, specification, point["table"], point["supply"], folder, mismatch=False)
+    tail_vds = min(one.tail_vds for one in result.cells.values())
+    pair_vds = min(one.pair_vds for one in result.cells.values())
+    return tail_vds, pair_vds, ekv.thermal_voltage(point["temp"])
+
+
+def headroom_misses(name, tail_vds, pair_vds, ut):
+    return [f"{name}: {label} VDS {vds * 1e3:.1f} mV is under 4 UT ({LEAST_VDS_UT * ut * 1e3:.1f} mV)"
+            for label, vds in (("tail", tail_vds), ("pair", pair_vds)) if vds < LEAST_VDS_UT * ut]
+
+
+def crossing_table(point):
+    """The table corner of a crossing point: its section at its temperature."""
+    return f"{point['process']}_{point['temp']:g}c"
+
+
+def assemble(specification, chosen, tail_unit):
+    bank_unit = {key: chosen["unit"][key] for key in sizes.SIZE_KEYS}
+    ota = {name: {key: chosen[name][key] for key in sizes.SIZE_KEYS}
+           for name in ("pair", "degeneration", "pmos_load", "pmos_cascode", "nmos_mirror", "nmos_cascode")}
+    ota["bump"] = dict(ota["degeneration"])
+    ota = {name: ota[name] for name in sizes.GROUPS["ota"]}
+    bias = {"sink_units": specification.topology["sink_units"]}
+    for name in sizes.GROUPS["bias"]:
+        source = chosen[name] if name in chosen else specification.fixed[name]
+        bias[name] = {key: source[key] for key in sizes.SIZE_KEYS}
+    bank = {"unit": bank_unit, "ota1_tail_unit": tail_unit}
+    for name in sizes.COUNTS["bank"]:
+        bank[name] = specification.topology[name]
+    return {"kit": specification.kit, "cell": specification.cell, "ota": ota, "bank": bank, "bias": bias}
+
+
+def trimmed_unit(unit, trim):
+    finger = round(unit["w"] / unit["nf"] * trim / TRIM_STEP) * TRIM_STEP
+    return {"device": unit["device"], "w": round(finger * unit["nf"], 4), "l": unit["l"], "nf": unit["nf"]}
+
+
+@dataclass
+class Result:
+    specification: object
+    sizes: dict
+    chosen: dict
+    corners: dict
+    headroom: dict
+    trim: float
+    floor_w: float
+    area_um2: float
+    misses: list
+
+
+def power_floor(specification, noise_limit_v, bandwidth_hz):
+    """P = 8kT f SNR (Vdd/Vpp), with SNR the signal's RMS power over the noise limit's."""
+    signal_rms = specification.signal / (2 * math.sqrt(2))
+    snr = (signal_rms / noise_limit_v) ** 2
+    return 8 * ekv.BOLTZMANN * FLOOR_KELVIN * bandwidth_hz * snr * specification.supply / specification.signal
+
+
+def gate_area(sizes_, topology):
+    """Drawn gate area of every transistor, W times L."""
+    ota, bank, bias = sizes_["ota"], sizes_["bank"], sizes_["bias"]
+    per_cell = {"pair": 2, "degeneration": 2, "bump": 4, "pmos_load": 4, "pmos_cascode": 4,
+                "nmos_mirror": 2, "nmos_cascode": 2}
+    cells = topology["ota1_cells"] + topology["ota2_cells"]
+    area = cells * sum(count * ota[name]["w"] * ota[name]["l"] for name, count in per_cell.items())
+    units = (topology["iin1_reference_units"] + topology["iin2_reference_units"]
+             + topology["ota2_tail_units"] * topology["ota2_cells"] + 2 * topology["sink_units"])
+    area += units * bank["unit"]["w"] * bank["unit"]["l"]
+    area += topology["ota1_tail_units"] * topology["ota1_cells"] * bank["ota1_tail_unit"]["w"] * bank["ota1_tail_unit"]["l"]
+    area += sum(2 * bias[name]["w"] * bias[name]["l"] if name == "pmos_diode" else bias[name]["w"] * bias[name]["l"]
+                for name in sizes.GROUPS["bias"])
+    return area
+
+
+def run(specification, folder=str(tables.OUTPUT)):
+    corners = list(specification.corners)
+
+    # widths at a first split, then again at the split the operating point gives
+    split = 1 / 3
+    for _ in range(2):
+        chosen = size_groups(specification, split, corners, folder)
+        draft = assemble(specification, chosen, {key: chosen["unit"][key] for key in sizes.SIZE_KEYS})
+        top = max(specification.ratios)
+        splits = []
+        for corner in corners:
+            result = predict(draft, specification, corner, folder=folder, mismatch=False)
+            splits.append(result.cells[top].branch / result.tails[top])
+        split = max(splits)
+
+    # OTA1's tail units trimmed to centre the gain error over the corners
+    unit = draft["bank"]["unit"]
+    trim = 1.0
+    for _ in range(3):
+        trial = assemble(specification, chosen, trimmed_unit(unit, trim))
+        errors = [error for corner in corners for ratio, error in
+                  predict(trial, specification, corner, folder=folder, mismatch=False).errors.items()
+                  if ratio >= 1]
+        trim *= 10 ** (-(max(errors) + min(errors)) / 2 / 20)
+    final = assemble(specification, chosen, trimmed_unit(unit, trim))
+
+    predicted = {corner: predict(final, specification, corner, folder=folder) for corner in corners}
+    room = {}
+    misses = []
+    points = [{"name": name, "table": name, "supply": specification.corners[name]["supply"],
+               "temp": specification.corners[name]["temp"]} for name in corners]
+    points += [{"name": point["name"], "table": crossing_table(point), "supply": point["supply"], "temp": point["temp"]}
+               for point in specification.crossings]
+    for point in points:
+        tail_vds, pair_vds, ut = headroom(final, specification, point, folder)
+        room[point["name"]] = (tail_vds, pair_vds, ut)
+        misses += headroom_misses(point["name"], tail_vds, pair_vds, ut)
+
+    rows = specification.rows
+    floor = power_floor(specification, rows["input_noise"]["max"] * 1e-6, rows["bandwidth"]["min"] * 1e3)
+    return Result(specification, final, chosen, predicted, room, trim, floor,
+                  gate_area(final, specification.topology), misses)
+
+
+# output
+
+def format_size(size):
+    return f"{{device: {size['device']}, w: {size['w']:g}, l: {size['l']:g}, nf: {size['nf']}}}"
+
+
+def sizes_text(result, spec_path):
+    chosen = result.sizes
+    lines = [
+        f"# Generated by `tubrel size {spec_path}` (tubrel/size.py) from the device tables. Do not edit;",
+        "# change the specification file and run `make sizes`.",
+        "# W and L in um; w is the total width, drawn as nf fingers of w/nf.",
+        f"kit: {chosen['kit']}",
+        f"cell: {chosen['cell']}",
+        "",
+        "ota:",
+    ]
+    width = max(len(name) for group in sizes.GROUPS.values() for name in group) + 2
+    lines += [f"  {name + ':':{width}} {format_size(chosen['ota'][name])}" for name in sizes.GROUPS["ota"]]
+    lines += ["", f"# OTA1's tail units are {100 * (result.trim - 1):+.1f} % on the unit, to centre the predicted gain error",
+              "bank:"]
+    lines += [f"  {name + ':':{width}} {format_size(chosen['bank'][name])}" for name in sizes.GROUPS["bank"]]
+    lines += [f"  {name}: {chosen['bank'][name]}" for name in sizes.COUNTS["bank"]]
+    lines += ["", "bias:", f"  sink_units: {chosen['bias']['sink_units']}"]
+    lines += [f"  {name + ':':{width}} {format_size(chosen['bias'][name])}" for name in sizes.GROUPS["bias"]]
+    return "\n".join(lines) + "\n"
+
+
+def report(result, supply_limit_ua=None):
+    spec_ = result.specification
+    lines = ["group           device          W/um     L/um  nf   I/nA    IC target"]
+    for name, size in result.chosen.items():
+        lines.append(f"{name:15s} {size['device']:15s} {size['w']:7.2f} {size['l']:7.2f} {size['nf']:3d} "
+                     f"{size['current'] * 1e9:7.1f}   {spec_.groups[name].ic:g}")
+    tail_unit = result.sizes["bank"]["ota1_tail_unit"]
+    lines.append(f"ota1_tail_unit  {tail_unit['device']:15s} {tail_unit['w']:7.2f} {tail_unit['l']:7.2f} "
+                 f"{tail_unit['nf']:3d}   trim {100 * (result.trim - 1):+.2f} %")
+    lines.append("")
+    lines.append("corner   noise/uV  bw/kHz  range/dB  err r1/dB  r3.16    r10    sigma/dB  supply/uA")
+    for name, corner in result.corners.items():
+        lines.append(f"{name:8s} {corner.noise_uvrms:8.2f} {corner.bandwidth_khz:7.1f} {corner.range_db:8.2f} "
+                     f"{corner.errors[1]:+9.2f} {corner.errors[3.16]:+7.2f} {corner.errors[10]:+7.2f} "
+                     f"{max(corner.sigma_db.values()):8.3f} {corner.supply_ua:9.2f}")
+    k = expected_greatest()
+    high = max(corner.errors[ratio] + k * corner.sigma_db[ratio] for corner in result.corners.values() for ratio in (1, 3.16, 10))
+    low = min(corner.errors[ratio] - k * corner.sigma_db[ratio] for corner in result.corners.values() for ratio in (1, 3.16, 10))
+    lines.append(f"worst gain error of {SAMPLES} mismatch samples (mean greatest {k:.2f} sigma): {high:+.2f} / {low:+.2f} dB")
+    lines.append("")
+    lines.append("point            tail VDS/mV  pair VDS/mV  4 UT/mV")
+    for name, (tail_vds, pair_vds, ut) in result.headroom.items():
+        lines.append(f"{name:16s} {tail_vds * 1e3:11.0f} {pair_vds * 1e3:12.0f} {4 * ut * 1e3:8.0f}")
+    lines.append("")
+    lines.append(f"gate area {result.area_um2:,.0f} um2 against the area row's {spec_.rows['area']['max']:,} um2")
+    worst_supply = max(corner.supply_ua for corner in result.corners.values()) * 1e-6
+    floor_current = result.floor_w / spec_.supply
+    lines.append(f"power floor 8kT f SNR (Vdd/Vpp) = {result.floor_w * 1e9:.1f} nW, {floor_current * 1e9:.1f} nA from "
+                 f"{spec_.supply:g} V; chosen supply current {worst_supply * 1e6:.2f} uA, "
+                 f"{worst_supply / floor_current:.0f} times the floor")
+    for miss in result.misses:
+        lines.append(f"MISS {miss}")
+    return "\n".join(lines)
+
+
+def within(predicted, simulated, tolerance=TOLERANCE):
+    """True where a prediction lies within the tolerance of a simulated figure, either side."""
+    if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated <= 0:
+        raise SizeError(f"a prediction of {predicted!r} cannot be compared with a simulated {simulated!r}")
+    return abs(predicted / simulated - 1) <= tolerance
+
+
+def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folder=str(tables.OUTPUT)):
+    specification = spec.load(spec_path)
+    result = run(specification, folder)
+    text = sizes_text(result, netlist.repository_path(spec_path))
+    sizes.check(yaml.safe_load(text), str(sizes_path))
+    netlist.write(sizes_path, text)
+    netlist.build(sizes_path, netlist_path)
+    return result
