@@ -9,6 +9,8 @@ device, and the bandwidth with OTA2's mirror poles.
 """
 
 import math
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -451,12 +453,15 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
 
 # the whole step
 
+def least_vds(result):
+    """Least tail and pair VDS of OTA1 over the control range."""
+    return min(one.tail_vds for one in result.cells.values()), min(one.pair_vds for one in result.cells.values())
+
+
 def headroom(sizes_, specification, point, folder=str(tables.OUTPUT)):
-    """Least tail and pair VDS over the control range at one corner or crossing, with UT."""
+    """Least tail and pair VDS at one corner or crossing, with UT."""
     result = predict(sizes_, specification, point["table"], point["supply"], folder, mismatch=False)
-    tail_vds = min(one.tail_vds for one in result.cells.values())
-    pair_vds = min(one.pair_vds for one in result.cells.values())
-    return tail_vds, pair_vds, ekv.thermal_voltage(point["temp"])
+    return (*least_vds(result), ekv.thermal_voltage(point["temp"]))
 
 
 def headroom_misses(name, tail_vds, pair_vds, ut):
@@ -526,41 +531,49 @@ def gate_area(sizes_, topology):
     return area
 
 
-def run(specification, folder=str(tables.OUTPUT)):
+def predict_job(job):
+    return predict(*job)
+
+
+def run(specification, folder=str(tables.OUTPUT), workers=None):
     corners = list(specification.corners)
-
-    # widths at a first split, then again at the split the operating point gives
-    split = 1 / 3
-    for _ in range(2):
-        chosen = size_groups(specification, split, corners, folder)
-        draft = assemble(specification, chosen, {key: chosen["unit"][key] for key in sizes.SIZE_KEYS})
-        top = max(specification.ratios)
-        splits = []
-        for corner in corners:
-            result = predict(draft, specification, corner, folder=folder, mismatch=False)
-            splits.append(result.cells[top].branch / result.tails[top])
-        split = max(splits)
-
-    # OTA1's tail units trimmed to centre the gain error over the corners
-    unit = draft["bank"]["unit"]
-    trim = 1.0
-    for _ in range(3):
-        trial = assemble(specification, chosen, trimmed_unit(unit, trim))
-        errors = [error for corner in corners for ratio, error in
-                  predict(trial, specification, corner, folder=folder, mismatch=False).errors.items()
-                  if ratio >= 1]
-        trim *= 10 ** (-(max(errors) + min(errors)) / 2 / 20)
-    final = assemble(specification, chosen, trimmed_unit(unit, trim))
-
-    predicted = {corner: predict(final, specification, corner, folder=folder) for corner in corners}
-    room = {}
-    misses = []
     points = [{"name": name, "table": name, "supply": specification.corners[name]["supply"],
                "temp": specification.corners[name]["temp"]} for name in corners]
     points += [{"name": point["name"], "table": crossing_table(point), "supply": point["supply"], "temp": point["temp"]}
                for point in specification.crossings]
-    for point in points:
-        tail_vds, pair_vds, ut = headroom(final, specification, point, folder)
+    workers = workers or min(len(points), os.cpu_count() or 1)
+
+    with ProcessPoolExecutor(workers) as pool:
+        def each_corner(sizes_, mismatch):
+            jobs = [(sizes_, specification, corner, None, folder, mismatch) for corner in corners]
+            return dict(zip(corners, pool.map(predict_job, jobs)))
+
+        # widths at a first split, then again at the split the operating point gives
+        split = 1 / 3
+        top = max(specification.ratios)
+        for _ in range(2):
+            chosen = size_groups(specification, split, corners, folder)
+            draft = assemble(specification, chosen, {key: chosen["unit"][key] for key in sizes.SIZE_KEYS})
+            split = max(result.cells[top].branch / result.tails[top] for result in each_corner(draft, False).values())
+
+        # OTA1's tail units trimmed to centre the gain error over the corners
+        unit = draft["bank"]["unit"]
+        trim = 1.0
+        for _ in range(3):
+            trial = assemble(specification, chosen, trimmed_unit(unit, trim))
+            errors = [error for result in each_corner(trial, False).values()
+                      for ratio, error in result.errors.items() if ratio >= 1]
+            trim *= 10 ** (-(max(errors) + min(errors)) / 2 / 20)
+        final = assemble(specification, chosen, trimmed_unit(unit, trim))
+
+        predicted = each_corner(final, True)
+        jobs = [(final, specification, point["table"], point["supply"], folder, False) for point in points]
+        at_points = list(pool.map(predict_job, jobs))
+
+    room, misses = {}, []
+    for point, result in zip(points, at_points):
+        tail_vds, pair_vds = least_vds(result)
+        ut = ekv.thermal_voltage(point["temp"])
         room[point["name"]] = (tail_vds, pair_vds, ut)
         misses += headroom_misses(point["name"], tail_vds, pair_vds, ut)
 
