@@ -58,13 +58,16 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
      - ``noise`` bench at six corners on the extracted layout (row input_noise);
        ``noise_devices`` bench at tt_50c, ss_50c and ff_50c on the schematic, in
        ``doc/results.md``; ``tests/test_measure.py`` (integration against a hand
-       calculation and against three narrower .noise runs)
+       calculation and against three narrower .noise runs); ``tests/test_size.py`` (the
+       sum over every device predicted within 25 % of the ``noise`` bench at tt_0c, ss_0c
+       and ff_50c, see ``doc/sizing.md``)
    * - R5
      - Bandwidth prediction from Gm2 alone was 31 % low, because Go adds to Gm2. S4 corrects
        the cause for the cascoded cell.
      - blocks use case 2
-     - Not built yet, it belongs to ``tubrel size``.
-     - none yet (``tubrel:size:bandwidth_prediction``)
+     - ``tubrel size`` adds Go of every cell to Gm2, and S4's mirror poles. The prediction is
+       7 % below the schematic's ``gain`` bench at tt_0c, ss_0c and ff_50c (``doc/sizing.md``).
+     - ``tests/test_size.py``, against the ``gain`` bench at tt_0c, ss_0c and ff_50c
    * - R6
      - Offset and area. A Pelgrom estimate gives 5.5 mV offset sigma for the draft sizes.
      - stretch rows offset_sigma and area
@@ -195,8 +198,12 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        single-pole Gm2/(2π·5 pF) comes out about 45 % below the simulated bandwidth, because
        OTA2's mirror poles add about -27° of phase at 50 kHz.
      - blocks the bandwidth prediction of use case 2
-     - Not built yet. ``tubrel size`` must predict with OTA2's mirror poles included.
-     - none yet (``tubrel:size:bandwidth_prediction``)
+     - ``tubrel size`` gives each cell's transconductance the poles of its mirror paths, the
+       PMOS and NMOS diode nodes (79 and 108 kHz in OTA2 at tt_0c) and the cascode sources,
+       and finds the -3 dB point of the closed loop. The single-pole figure is 47 % below
+       the simulation and the prediction 7 %.
+     - ``tests/test_size.py`` (the prediction within 25 % of the ``gain`` bench at three
+       corners, and the single-pole figure outside it)
    * - S5
      - Layout matching. Matched devices sit far apart, and the bank units are placed in netlist
        order. The kit's mismatch models have no gradients, so sign-off cannot see it.
