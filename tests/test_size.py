@@ -3,7 +3,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy
 import pytest
 
 from tubrel import cli, netlist, size, sizes, spec, tables
@@ -133,6 +135,18 @@ def test_the_gate_area_equals_the_sum_over_the_netlist(built):
     assert result.area_um2 == pytest.approx(sum(areas[name] for name in top), rel=1e-9)
 
 
+def test_the_band_integral_of_a_flat_and_a_one_over_f_density():
+    assert size.integrate(numpy.full(3, 1e-16), (100, 1e4)) == pytest.approx(1e-16 * 9900, rel=1e-4)
+    # A/f integrates to A ln(100) over two decades
+    assert size.integrate(1e-13 / numpy.array([100.0, 1e3, 1e4]), (100, 1e4)) == pytest.approx(1e-13 * math.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("band", [(99, 1e4), (100, 10001)])
+def test_a_band_past_the_tables_noise_frequencies_fails(band):
+    with pytest.raises(size.SizeError, match="outside the tables' 100 Hz to 10 kHz"):
+        size.integrate(numpy.full(3, 1e-16), band)
+
+
 def test_the_expected_greatest_of_forty_samples():
     # tabulated mean of the largest of 40 standard normal samples
     assert size.expected_greatest(40) == pytest.approx(2.1608, abs=0.002)
@@ -167,6 +181,43 @@ def test_a_supply_with_no_room_puts_the_pair_under_four_ut():
     assert pair_vds < 4 * ut < tail_vds
 
 
+# worst, least and greatest, in both orders
+
+def corner(errors, sigma, supply=7.0):
+    return SimpleNamespace(errors=dict(zip(size.ROW_RATIOS, errors)), sigma_db=dict(zip(size.ROW_RATIOS, sigma)),
+                           supply_ua=supply)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_gain_errors_and_supply_come_from_either_corner(order):
+    corners = [corner((0.5, 0.1, -0.3), (0.1, 0.1, 0.1), 7.5), corner((0.2, 0.0, -0.6), (0.2, 0.2, 0.2), 7.9)][::order]
+    high, low = size.worst_errors(corners, 2)
+    assert (high, low) == (pytest.approx(0.7), pytest.approx(-1.0))
+    assert size.greatest_supply(corners) == 7.9
+
+
+@pytest.mark.parametrize("errors", [[0.5, -0.3], [-0.3, 0.5]])
+def test_the_trim_centres_the_errors_in_either_order(errors):
+    assert size.centring(errors) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_vds_comes_from_either_setting(order):
+    cells = [SimpleNamespace(tail_vds=0.30, pair_vds=0.20), SimpleNamespace(tail_vds=0.25, pair_vds=0.28)][::order]
+    result = SimpleNamespace(cells=dict(enumerate(cells)))
+    assert size.least_vds(result) == (0.25, 0.20)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_group_takes_the_width_of_the_corner_that_needs_most(monkeypatch, order):
+    per_square = dict(zip(("tt_0c", "ff_0c"), (100e-9, 80e-9)[::order]))
+    monkeypatch.setattr(size, "device", lambda name, corner_name, folder=None: SimpleNamespace(
+        specific_current=lambda length: per_square[corner_name]))
+    chosen = size.size_groups(spec.load(SPEC), 1 / 3, ["tt_0c", "ff_0c"])
+    # a third of the 1.167 uA tail at L = 3.5 um and IC 0.04 over 80 nA is 425 um, 43 fingers
+    assert chosen["pmos_load"]["nf"] == 43
+
+
 # the device tables as the sizing step reads them
 
 def test_a_point_on_the_grid_reads_the_table_row():
@@ -186,7 +237,8 @@ def test_a_length_off_the_grid_or_a_current_past_the_sweep_fails():
     with pytest.raises(size.SizeError, match=r"outside the sweep"):
         device.vgs_for(3.5, 1.0, 0.2, 0)
     with pytest.raises(size.SizeError, match=r"beyond the table's 0.4 V"):
-        device.point(3.5, 0.4, 0.2, 0.9)
+        device.point(3.5, 0.4, 0.2, 0.4 + size.EXTEND + 0.01)
+    assert device.point(3.5, 0.4, 0.2, 0.4 + size.EXTEND - 0.01)["id"] > 0
 
 
 # the command line

@@ -33,6 +33,8 @@ TRIM_STEP = 0.01
 MIRROR_VDS = 0.2
 LEAST_VDS_UT = 4
 TOLERANCE = 0.25
+# ratios of the gain error rows
+ROW_RATIOS = (1, 3.16, 10)
 # how far past the table's greatest VSB a bias may be extrapolated, in V
 EXTEND = 0.3
 
@@ -490,6 +492,21 @@ def assemble(specification, chosen, tail_unit):
     return {"kit": specification.kit, "cell": specification.cell, "ota": ota, "bank": bank, "bias": bias}
 
 
+def centring(errors):
+    """The shift in dB that puts the highest and lowest gain error equally far from zero."""
+    return -(max(errors) + min(errors)) / 2
+
+
+def worst_errors(corners, spread):
+    """Highest and lowest gain error of the rows' ratios over the corners, `spread` sigmas out."""
+    values = [(corner.errors[ratio], corner.sigma_db[ratio]) for corner in corners for ratio in ROW_RATIOS]
+    return max(error + spread * sigma for error, sigma in values), min(error - spread * sigma for error, sigma in values)
+
+
+def greatest_supply(corners):
+    return max(corner.supply_ua for corner in corners)
+
+
 def trimmed_unit(unit, trim):
     finger = round(unit["w"] / unit["nf"] * trim / TRIM_STEP) * TRIM_STEP
     return {"device": unit["device"], "w": round(finger * unit["nf"], 4), "l": unit["l"], "nf": unit["nf"]}
@@ -562,8 +579,8 @@ def run(specification, folder=str(tables.OUTPUT), workers=None):
         for _ in range(3):
             trial = assemble(specification, chosen, trimmed_unit(unit, trim))
             errors = [error for result in each_corner(trial, False).values()
-                      for ratio, error in result.errors.items() if ratio >= 1]
-            trim *= 10 ** (-(max(errors) + min(errors)) / 2 / 20)
+                      for ratio, error in result.errors.items() if ratio in ROW_RATIOS]
+            trim *= 10 ** (centring(errors) / 20)
         final = assemble(specification, chosen, trimmed_unit(unit, trim))
 
         predicted = each_corner(final, True)
@@ -623,12 +640,12 @@ def report(result, supply_limit_ua=None):
     lines.append("")
     lines.append("corner   noise/uV  bw/kHz  range/dB  err r1/dB  r3.16    r10    sigma/dB  supply/uA")
     for name, corner in result.corners.items():
+        first, middle, last = (corner.errors[ratio] for ratio in ROW_RATIOS)
         lines.append(f"{name:8s} {corner.noise_uvrms:8.2f} {corner.bandwidth_khz:7.1f} {corner.range_db:8.2f} "
-                     f"{corner.errors[1]:+9.2f} {corner.errors[3.16]:+7.2f} {corner.errors[10]:+7.2f} "
+                     f"{first:+9.2f} {middle:+7.2f} {last:+7.2f} "
                      f"{max(corner.sigma_db.values()):8.3f} {corner.supply_ua:9.2f}")
     k = expected_greatest()
-    high = max(corner.errors[ratio] + k * corner.sigma_db[ratio] for corner in result.corners.values() for ratio in (1, 3.16, 10))
-    low = min(corner.errors[ratio] - k * corner.sigma_db[ratio] for corner in result.corners.values() for ratio in (1, 3.16, 10))
+    high, low = worst_errors(result.corners.values(), k)
     lines.append(f"worst gain error of {SAMPLES} mismatch samples (mean greatest {k:.2f} sigma): {high:+.2f} / {low:+.2f} dB")
     lines.append("")
     lines.append("point            tail VDS/mV  pair VDS/mV  4 UT/mV")
@@ -636,7 +653,7 @@ def report(result, supply_limit_ua=None):
         lines.append(f"{name:16s} {tail_vds * 1e3:11.0f} {pair_vds * 1e3:12.0f} {4 * ut * 1e3:8.0f}")
     lines.append("")
     lines.append(f"gate area {result.area_um2:,.0f} um2 against the area row's {spec_.rows['area']['max']:,} um2")
-    worst_supply = max(corner.supply_ua for corner in result.corners.values()) * 1e-6
+    worst_supply = greatest_supply(result.corners.values()) * 1e-6
     floor_current = result.floor_w / spec_.supply
     lines.append(f"power floor 8kT f SNR (Vdd/Vpp) = {result.floor_w * 1e9:.1f} nW, {floor_current * 1e9:.1f} nA from "
                  f"{spec_.supply:g} V; chosen supply current {worst_supply * 1e6:.2f} uA, "
