@@ -89,6 +89,14 @@ def test_the_gain_law_agrees_with_the_gain_bench(built, simulated, corner):
     assert predicted.range_db == pytest.approx(figures["range_db"], abs=0.5)
 
 
+def test_the_gain_error_terms_add_up_to_the_error(built):
+    result, _ = built
+    for corner in result.corners.values():
+        for ratio in size.ROW_RATIOS:
+            assert sum(corner.terms[ratio].values()) == pytest.approx(corner.errors[ratio], abs=1e-9)
+            assert corner.terms[ratio]["trim"] == pytest.approx(20 * math.log10(40.56 / 40), abs=1e-9)
+
+
 def test_supply_current_and_headroom_agree_with_their_benches(built, tmp_path):
     result, _ = built
     supply = signoff_sim("supply", "ss_0c", tmp_path / "supply")

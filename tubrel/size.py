@@ -318,6 +318,7 @@ class Corner:
     supply_ua: float
     sigma_db: dict
     cells2: Cell
+    terms: dict
 
 
 def bank_factor(sizes_, corner, reference, tail_node, folder=str(tables.OUTPUT)):
@@ -340,7 +341,7 @@ def tail_current(sizes_, specification, corner, supply, reference_total, referen
         one = cell(sizes_, corner, supply, specification.common_mode, current, folder)
         factor, _ = bank_factor(sizes_, corner, reference, one.tail_vds, folder)
         current = ideal * factor
-    return current, cell(sizes_, corner, supply, specification.common_mode, current, folder)
+    return current, cell(sizes_, corner, supply, specification.common_mode, current, folder), factor
 
 
 def integrate(density, band):
@@ -421,18 +422,24 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
     cells1, cells2 = topology["ota1_cells"], topology["ota2_cells"]
     tail_width = sizes_["bank"]["ota1_tail_unit"]["w"]
     iin2 = specification.i2 / 4
-    ota2_tail, ota2 = tail_current(sizes_, specification, corner, supply, iin2, topology["iin2_reference_units"],
+    ota2_tail, ota2, ota2_factor = tail_current(sizes_, specification, corner, supply, iin2, topology["iin2_reference_units"],
                                    topology["ota2_tail_units"], sizes_["bank"]["unit"]["w"], folder)
-    tails, cells, errors, sigma = {}, {}, {}, {}
+    tails, cells, errors, sigma, terms = {}, {}, {}, {}, {}
     gains = {}
     for ratio in specification.ratios:
         iin1 = ratio * iin2
-        tail, ota1 = tail_current(sizes_, specification, corner, supply, iin1, topology["iin1_reference_units"],
-                                  topology["ota1_tail_units"], tail_width, folder)
+        tail, ota1, ota1_factor = tail_current(sizes_, specification, corner, supply, iin1,
+                                               topology["iin1_reference_units"], topology["ota1_tail_units"], tail_width, folder)
         tails[ratio], cells[ratio] = tail, ota1
         conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
         gains[ratio] = cells1 * ota1.gm / (cells2 * ota2.gm + conductance)
         errors[ratio] = 20 * math.log10(gains[ratio] / ratio)
+        terms[ratio] = {
+            "slope": 20 * math.log10((ota1.gm / tail) / (ota2.gm / ota2_tail)),
+            "output": 20 * math.log10(cells2 * ota2.gm / (cells2 * ota2.gm + conductance)),
+            "tail_vds": 20 * math.log10(ota1_factor / ota2_factor),
+            "trim": 20 * math.log10(tail_width / sizes_["bank"]["unit"]["w"]),
+        }
         if mismatch:
             references = (iin1 / topology["iin1_reference_units"], iin2 / topology["iin2_reference_units"])
             sigma[ratio] = 20 / math.log(10) * gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder)
@@ -450,7 +457,7 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
     bias = 3 * iin2 * topology["sink_units"] / topology["iin2_reference_units"]
     drawn = sum(count * (4 * one.branch + 2 * one.bump) for count, one in ((cells1, ota1), (cells2, ota2)))
     supply_ua = (iin1 + iin2 + bias + drawn) * 1e6
-    return Corner(corner, supply, tails, cells, errors, range_db, noise, bandwidth_khz, supply_ua, sigma, ota2)
+    return Corner(corner, supply, tails, cells, errors, range_db, noise, bandwidth_khz, supply_ua, sigma, ota2, terms)
 
 
 # the whole step
@@ -647,6 +654,13 @@ def report(result, supply_limit_ua=None):
     k = expected_greatest()
     high, low = worst_errors(result.corners.values(), k)
     lines.append(f"worst gain error of {SAMPLES} mismatch samples (mean greatest {k:.2f} sigma): {high:+.2f} / {low:+.2f} dB")
+    lines.append("")
+    lines.append("gain error terms/dB  ratio  gm/ID slope  Go/Gm2  tail VDS   trim  mismatch")
+    for name, corner in result.corners.items():
+        for ratio in (min(ROW_RATIOS), max(ROW_RATIOS)):
+            part = corner.terms[ratio]
+            lines.append(f"{name:19s} {ratio:6g} {part['slope']:+12.3f} {part['output']:+7.3f} {part['tail_vds']:+9.3f} "
+                         f"{part['trim']:+6.3f}  +-{k * corner.sigma_db[ratio]:.3f}")
     lines.append("")
     lines.append("point            tail VDS/mV  pair VDS/mV  4 UT/mV")
     for name, (tail_vds, pair_vds, ut) in result.headroom.items():

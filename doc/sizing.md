@@ -99,6 +99,20 @@ traced the difference. Over the corners the tool predicts a worst gain error of 
 -0.70 dB over 40 samples, against +0.77 and -0.66 dB from the `mismatch` bench on the
 extracted layout in `doc/results.md`.
 
+The gain error splits into four terms, which `tubrel size` prints for every corner. At tt_0c:
+
+| Term | I1/I2 = 1 | I1/I2 = 10 |
+|---|---|---|
+| the cells' gm/ID falling with current | +0.196 dB | -0.371 dB |
+| Go of the four cells against Gm2 | -0.012 dB | -0.066 dB |
+| OTA1's and OTA2's tail VDS against their diodes' | +0.146 dB | -0.139 dB |
+| the OTA1 tail trim | +0.121 dB | +0.121 dB |
+| mismatch, 2.16 sigma | ±0.257 dB | ±0.247 dB |
+
+Of the 0.91 dB of tilt between the two ratios, the cells give 0.62 dB (gm/ID and Go) and the
+bank's VDS difference 0.29 dB. That is close to the earlier probe with ideal tail sources,
+which put about three quarters of the tilt in the cells.
+
 ## Headroom
 
 | Point | Tail VDS | Pair VDS | 4 UT |
