@@ -78,6 +78,8 @@ def test_committed_spec_loads():
     (("control", "ratios"), [0.5, 1, 3, 10], "control.ratios", "the gain error rows need the ratio 3.16"),
     (("corners", "tt_50c", "temp"), 55, "corners.tt_50c.temp", "55 differs from 50 in "),
     (("crossings", 0, "process"), "xx", "crossings[0].process", "'xx' is not a section of the kit"),
+    (("crossings", 1), {"process": "sf", "temp": 0, "supply": "1.2 V"}, "crossings[1]", "repeats the point sf_0c_1.2v"),
+    (("rows", "psrr", "min"), 40, "rows.psrr.min", "40 differs from 50"),
 ])
 def test_refuses_one_changed_field(tmp_path, keys, value, field, reason):
     path = variant(tmp_path, keys, value)

@@ -28,7 +28,7 @@ FIXED = ("pmos_triode", "nmos_triode")
 TOPOLOGY = {"ota1_cells": 3, "ota2_cells": 1}
 COUNTS = ("iin1_reference_units", "iin2_reference_units", "ota1_tail_units", "ota2_tail_units", "sink_units")
 ROWS = ("supply_current", "gain_range", "gain_error_r1", "gain_error_r3p16", "gain_error_r10",
-        "bandwidth", "thd", "input_noise", "area")
+        "bandwidth", "thd", "input_noise", "area", "psrr", "offset_sigma")
 # Only a row in these units can have a negative limit, because every other figure is a magnitude
 SIGNED_UNITS = ("dB",)
 TOP = ("kit", "cell", "supply", "load", "input_common_mode", "control", "signal", "noise_band", "rows",
@@ -229,8 +229,10 @@ def check(data, path, limits_path=LIMITS):
             reader.fail(f"{field}.process", f"{point['process']!r} is not a section of the kit")
         temp = reader.number(point["temp"], f"{field}.temp", positive=False)
         volts = reader.quantity(point["supply"], f"{field}.supply", "V")
-        checked_crossings.append({"name": f"{point['process']}_{temp:g}c_{volts:g}v", "process": point["process"],
-                                  "temp": temp, "supply": volts})
+        name = f"{point['process']}_{temp:g}c_{volts:g}v"
+        if any(earlier["name"] == name for earlier in checked_crossings):
+            reader.fail(field, f"repeats the point {name}")
+        checked_crossings.append({"name": name, "process": point["process"], "temp": temp, "supply": volts})
 
     topology = reader.mapping(data["topology"], "topology", (*TOPOLOGY, *COUNTS))
     for key, drawn in TOPOLOGY.items():
