@@ -13,6 +13,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 PREFIX = "sky130_fd_pr__"
 
 
@@ -85,18 +87,7 @@ def cards(path):
     """The cards of one model file, without comments and with continuation lines joined."""
     if not Path(path).is_file():
         raise KitError(f"{path}: no such model file")
-    joined = []
-    for line in Path(path).read_text(errors="replace").splitlines():
-        line = line.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise KitError(f"{path}: the file begins with a continuation line")
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return tuple(joined)
+    return tuple(line for _, line in spice.logical_lines(Path(path).read_text(errors="replace"), path, KitError))
 
 
 @dataclass(frozen=True)

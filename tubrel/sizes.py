@@ -133,24 +133,28 @@ def where_in(text, error):
     return text.count("\n", 0, position) + 1, position - text.rfind("\n", 0, position)
 
 
-def load(path):
+def read_yaml(path, kind, error=SizesError):
+    """The data of a YAML file, refusing a folder, a missing or undecodable file and garbled YAML."""
     path = Path(path)
     if path.is_dir():
-        raise SizesError(f"{path}: is a folder, not a sizes file")
+        raise error(f"{path}: is a folder, not a {kind}")
     if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
+        raise error(f"{path}: no such {kind}")
     try:
         text = path.read_bytes().decode("utf-8")
-    except OSError as error:
-        raise SizesError(f"{path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise SizesError(undecodable(path, error)) from error
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror}") from failure
+    except UnicodeDecodeError as failure:
+        raise error(undecodable(path, failure)) from failure
 
     try:
-        sizes = yaml.load(text, Loader=UniqueKeyLoader)
-    except yaml.YAMLError as error:
-        reason = getattr(error, "problem", None) or getattr(error, "reason", None) or error.__class__.__name__
-        place = where_in(text, error)
+        return yaml.load(text, Loader=UniqueKeyLoader)
+    except yaml.YAMLError as failure:
+        reason = getattr(failure, "problem", None) or getattr(failure, "reason", None) or failure.__class__.__name__
+        place = where_in(text, failure)
         prefix = f"{path}:{place[0]}:{place[1]}" if place else str(path)
-        raise SizesError(f"{prefix}: not readable as YAML ({reason})") from error
-    return check(sizes, str(path))
+        raise error(f"{prefix}: not readable as YAML ({reason})") from failure
+
+
+def load(path):
+    return check(read_yaml(path, "sizes file"), str(path))

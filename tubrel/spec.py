@@ -11,7 +11,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
 
 from . import kit, sizes
 
@@ -252,22 +251,4 @@ def check(data, path, limits_path=LIMITS):
 
 
 def load(path, limits_path=LIMITS):
-    path = Path(path)
-    if path.is_dir():
-        raise SpecError(f"{path}: is a folder, not a specification file")
-    if not path.is_file():
-        raise SpecError(f"{path}: no such specification file")
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except OSError as error:
-        raise SpecError(f"{path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise SpecError(sizes.undecodable(path, error)) from error
-    try:
-        data = yaml.load(text, Loader=sizes.UniqueKeyLoader)
-    except yaml.YAMLError as error:
-        reason = getattr(error, "problem", None) or getattr(error, "reason", None) or error.__class__.__name__
-        place = sizes.where_in(text, error)
-        prefix = f"{path}:{place[0]}:{place[1]}" if place else str(path)
-        raise SpecError(f"{prefix}: not readable as YAML ({reason})") from error
-    return check(data, path, limits_path)
+    return check(sizes.read_yaml(path, "specification file", SpecError), Path(path), limits_path)

@@ -73,3 +73,19 @@ def figures(text, names, where="ngspice output"):
     if missing:
         raise SpiceError(f"{where}: no value printed for {', '.join(missing)}")
     return found
+
+
+def logical_lines(text, source, error=SpiceError):
+    """SPICE cards with continuation lines joined and comments dropped, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        stripped = raw.split(";", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise error(f"{source}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+            continue
+        lines.append((number, stripped))
+    return lines

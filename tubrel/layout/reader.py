@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from ..spice import logical_lines
 from .devices import LEAST_MULTIFINGER_L
 from .errors import LayoutError
 from .geometry import SIZE_DECIMALS, SIZE_GRID_NM, on_size_grid
@@ -56,22 +57,6 @@ class Instance:
     line: int
 
 
-def logical_lines(text, source):
-    """Joins continuation lines and drops comments, keeping the first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.split(";", 1)[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise LayoutError(f"{source}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
-            continue
-        lines.append((number, stripped))
-    return lines
-
-
 def parse_instance(tokens, source, number):
     words = [token for token in tokens if "=" not in token]
     parameters = {}
@@ -89,7 +74,7 @@ def parse_instance(tokens, source, number):
 def parse(text, source="netlist"):
     subcircuits = {}
     current = None
-    for number, line in logical_lines(text, source):
+    for number, line in logical_lines(text, source, LayoutError):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
