@@ -26,7 +26,7 @@ NETLIST = ROOT / "cells" / "vga.spice"
 
 # Power floor of a class-A stage, at room temperature
 FLOOR_KELVIN = 300.0
-# Expected greatest of 40 standard normal samples, for the worst of the 40-sample mismatch bench
+# samples of the mismatch bench, whose worst the predicted spread stands for
 SAMPLES = 40
 TRIM_STEP = 0.01
 # Nominal VDS of the mirror devices and cascodes under the low-voltage cascode bias
@@ -355,7 +355,7 @@ def integrate(density, band):
     return float(numpy.trapezoid(values, grid))
 
 
-def bandwidth(specification, ota1, ota2, load, output_conductance, cells1, cells2):
+def bandwidth(ota1, ota2, load, output_conductance, cells1, cells2):
     """The -3 dB frequency of Gm1(f)/(Go + jwC + Gm2(f)), found on a fine grid."""
     def gain(frequency):
         s = 2j * math.pi * frequency
@@ -451,7 +451,7 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
     noise = math.sqrt(integrate(output_noise / (cells1 * ota1.gm) ** 2, specification.band)) * 1e6
     load = specification.load + ota2.input_capacitance
     conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
-    bandwidth_khz = bandwidth(specification, ota1, ota2, load, conductance, cells1, cells2) / 1e3
+    bandwidth_khz = bandwidth(ota1, ota2, load, conductance, cells1, cells2) / 1e3
 
     iin1 = top * iin2
     bias = 3 * iin2 * topology["sink_units"] / topology["iin2_reference_units"]
