@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from tubrel import cli, netlist, size, sizes, spec, tables
+from tubrel import cli, netlist, size, sizes, spec, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "design" / "vga.yaml"
@@ -95,6 +96,38 @@ def test_the_gain_error_terms_add_up_to_the_error(built):
         for ratio in size.ROW_RATIOS:
             assert sum(corner.terms[ratio].values()) == pytest.approx(corner.errors[ratio], abs=1e-9)
             assert corner.terms[ratio]["trim"] == pytest.approx(20 * math.log10(40.56 / 40), abs=1e-9)
+
+
+def ideal_tails(text, ratio1, ratio2):
+    """The netlist with every tail drawn as an ideal copy of its reference current."""
+    bank = re.search(r"^\.subckt vga_bank .*?^\.ends vga_bank$", text, re.M | re.S)[0]
+    lines = [line.replace("iin1 iin1", "ref1 ref1").replace("iin2 iin2", "ref2 ref2")
+             for line in bank.splitlines() if not line.startswith("xtail")]
+    lines[-1:-1] = ["vsense1 iin1 ref1 0", "vsense2 iin2 ref2 0"]
+    lines[-1:-1] = [f"f{cell} tail{cell} vss vsense1 {ratio1:.9g}" for cell in (1, 2, 3)]
+    lines[-1:-1] = [f"f4 tail4 vss vsense2 {ratio2:.9g}"]
+    return text.replace(bank, "\n".join(lines))
+
+
+def gain_errors(netlist_path, folder):
+    environment = {**os.environ, "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_DIR": str(folder)}
+    run = subprocess.run([sys.executable, "-m", "tubrel.crossings", "benches/gain.sp", "--point", "tt:0:1.2",
+                          "--worst", "error_r1_db", "--worst", "error_r10_db"],
+                         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    return spice.figures(run.stdout, ["tt_0c_error_r1_db", "tt_0c_error_r10_db"])
+
+
+# second simulation: the same VGA with ideal tails loses exactly the tail VDS term
+def test_the_tail_vds_term_agrees_with_ideal_tails(built, tmp_path):
+    result, folder = built
+    text = (folder / "vga.spice").read_text()
+    (tmp_path / "ideal.spice").write_text(ideal_tails(text, 4 / 3 * 40.56 / 40, 4))
+    real = gain_errors(folder / "vga.spice", tmp_path / "real")
+    ideal = gain_errors(tmp_path / "ideal.spice", tmp_path / "ideal")
+    terms = result.corners["tt_0c"].terms
+    for ratio, name in ((1, "tt_0c_error_r1_db"), (10, "tt_0c_error_r10_db")):
+        assert real[name] - ideal[name] == pytest.approx(terms[ratio]["tail_vds"], abs=0.04), name
 
 
 def test_supply_current_and_headroom_agree_with_their_benches(built, tmp_path):

@@ -110,8 +110,12 @@ The gain error splits into four terms, which `tubrel size` prints for every corn
 | mismatch, 2.16 sigma | ±0.257 dB | ±0.247 dB |
 
 Of the 0.91 dB of tilt between the two ratios, the cells give 0.62 dB (gm/ID and Go) and the
-bank's VDS difference 0.29 dB. That is close to the earlier probe with ideal tail sources,
-which put about three quarters of the tilt in the cells.
+bank's VDS difference 0.29 dB. We checked the tail VDS term with a second simulation, in which
+every tail of the bank is an ideal current-controlled copy of its reference. With the `gain`
+bench at tt_0c (run through `python3 -m tubrel.crossings` at commit 26cfcff), the real bank
+reads +0.48 and -0.47 dB at I1/I2 = 1 and 10 and the ideal one +0.34 and -0.35 dB. The
+difference of +0.14 and -0.12 dB stands against the predicted +0.146 and -0.139 dB.
+`tests/test_size.py` repeats this check.
 
 ## Headroom
 
