@@ -73,8 +73,9 @@ Gm2/(2π·C) is about half the simulated bandwidth.
 
 ## Predictions against simulation
 
-The predictions come from `tubrel size design/vga.yaml` at commit b675e88. The simulated
-figures are `signoff sim signoff/vga.toml BENCH --schematic` at the same commit.
+The predictions come from `tubrel size design/vga.yaml`, and the simulated figures from
+`signoff sim signoff/vga.toml BENCH --schematic`, both on the sizes and netlist that
+`tubrel size` wrote at commit e97b95d. The later commits leave them unchanged.
 `tests/test_size.py` repeats this comparison on every CI run and requires noise and
 bandwidth within 25 %.
 
@@ -112,7 +113,7 @@ The gain error splits into four terms, which `tubrel size` prints for every corn
 Of the 0.91 dB of tilt between the two ratios, the cells give 0.62 dB (gm/ID and Go) and the
 bank's VDS difference 0.29 dB. We checked the tail VDS term with a second simulation, in which
 every tail of the bank is an ideal current-controlled copy of its reference. With the `gain`
-bench at tt_0c (run through `python3 -m tubrel.crossings` at commit 26cfcff), the real bank
+bench at tt_0c (run through `python3 -m tubrel.crossings` on the same netlist), the real bank
 reads +0.48 and -0.47 dB at I1/I2 = 1 and 10 and the ideal one +0.34 and -0.35 dB. The
 difference of +0.14 and -0.12 dB stands against the predicted +0.146 and -0.139 dB.
 `tests/test_size.py` repeats this check.
