@@ -97,8 +97,8 @@ The single-pole bandwidth at tt_0c is 55.5 kHz, 47 % below the simulation.
 
 The predicted gain spread is about 30 % above the schematic Monte Carlo at tt_0c. We have not
 traced the difference. Over the corners the tool predicts a worst gain error of +0.72 and
--0.70 dB over 40 samples, against +0.77 and -0.66 dB from the `mismatch` bench on the
-extracted layout in `doc/results.md`.
+-0.70 dB over 40 samples, against +0.74 and -0.72 dB from the `mismatch` bench on the
+extracted layout in CI's sign-off run at commit e97b95d (`doc/results.md`).
 
 The gain error splits into four terms, which `tubrel size` prints for every corner. At tt_0c:
 
