@@ -31,10 +31,10 @@ of commit e97b95d, the first with the generated sizes, ended SIGNOFF PASS (19 of
 | gain_error_r1_mismatch (dB) | ±1 | +0.54 | +0.74 |
 | gain_error_r10_mismatch (dB) | ±1 | -0.72 | -0.60 |
 | thd_mismatch (%) | ≤ 1 | 0.52 | 0.65 |
-| crossing_gain_error_r1 and r10 (dB) | ±1 | -0.69 | -0.63 |
 | offset_sigma at tt_0c, stretch (mV) | ≤ 2 | 1.29 | 1.29 |
 
-The sections below were taken before `tubrel size`, on the tree of commit 91a7d9b, and keep
+Over the crossing points the worst gain error is -0.69 dB at I1/I2 = 1 and -0.63 dB at 10,
+and the least bandwidth 85.9 kHz. The sections below were taken before `tubrel size`, on the tree of commit 91a7d9b, and keep
 their figures for the hand sizes.
 
 Every figure below was taken on the tree of commit 91a7d9b. The sign-off figures are from
