@@ -34,10 +34,10 @@ of commit e97b95d, the first with the generated sizes, ended SIGNOFF PASS (19 of
 | offset_sigma at tt_0c, stretch (mV) | ≤ 2 | 1.29 | 1.29 |
 
 Over the crossing points the worst gain error is -0.69 dB at I1/I2 = 1 and -0.63 dB at 10,
-and the least bandwidth 85.9 kHz. The sections below were taken before `tubrel size`, on the tree of commit 91a7d9b, and keep
-their figures for the hand sizes.
+and the least bandwidth 85.9 kHz.
 
-Every figure below was taken on the tree of commit 91a7d9b. The sign-off figures are from
+The sections below keep the figures of the hand sizes, taken before `tubrel size` on the tree
+of commit 91a7d9b. The sign-off figures are from
 `signoff run signoff/vga.toml` on the extracted layout (Magic, parasitic capacitance), which
 ended SIGNOFF PASS, as written to `build/signoff/vga/spec/values.csv` and the command benches'
 logs. Figures marked as schematic come from `signoff sim signoff/vga.toml BENCH --schematic
