@@ -69,7 +69,9 @@ The bump and the tail only move the cell in common mode and pass nothing.
 
 The diode nodes of OTA2's mirrors sit at 79 kHz (PMOS) and 108 kHz (NMOS) at tt_0c, close
 to the 55 kHz output pole. The loop then peaks slightly, which is why the single-pole estimate
-Gm2/(2π·C) is about half the simulated bandwidth.
+Gm2/(2π·C) is about half the simulated bandwidth. The plan asks for the PMOS node to stay five
+times above the output pole, and the large PMOS loads hold only 1.4 times. The bandwidth row is
+met with the peaking included, and `tubrel size` does not check that ratio yet.
 
 ## Predictions against simulation
 
