@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 import yaml
 
-from . import ekv, kit, netlist, sizes, spec, tables
+from . import acceptance, ekv, kit, measure, netlist, sizes, spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "vga.sizes.yaml"
@@ -55,6 +55,7 @@ class Device:
     LOG = ("id", "gm", "gmb", "gds", "sid_100hz", "sid_1khz", "sid_10khz")
 
     def __init__(self, table):
+        self.table = table
         self.path = table.path
         self.name = table.device
         self.corner = table.corner
@@ -129,12 +130,7 @@ class Device:
     def specific_current(self, length, vds=MIRROR_VDS, vsb=0.0):
         """IS per square of W/L from the table's gm/ID curve, as use case 1 finds it."""
         length = self.check_length(length)
-        sweep = self.sweeps[length, nearest(self.vds_grid, vds), nearest(self.vsb_grid, vsb)]
-        drain, slope = numpy.exp(sweep["id"]), numpy.exp(sweep["gm"] - sweep["id"])
-        n = ekv.slope_factor(sweep["vgs"], drain, self.temp)
-        start = int(slope.argmax())
-        # the stored columns are per um of width, so ID/(W/L) is the stored ID times L
-        return ekv.specific_current_per_square(drain[start:] * length, slope[start:], n, self.ut)
+        return acceptance.curve_and_slope(self.table, length, nearest(self.vds_grid, vds), nearest(self.vsb_grid, vsb))[2]
 
 
 @lru_cache(maxsize=None)
@@ -345,14 +341,15 @@ def tail_current(sizes_, specification, corner, supply, reference_total, referen
 
 
 def integrate(density, band):
-    """Integral over the band of a density known at 100 Hz, 1 kHz and 10 kHz, as a power law between them."""
+    """Integral over the band of a power density known at 100 Hz, 1 kHz and 10 kHz, as a power law between them."""
     frequencies = numpy.array([100.0, 1e3, 1e4])
     low, high = band
     if low < frequencies[0] or high > frequencies[-1]:
         raise SizeError(f"the noise band {low:g} to {high:g} Hz lies outside the tables' 100 Hz to 10 kHz")
-    grid = numpy.geomspace(low, high, 400)
-    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequencies), numpy.log(density)))
-    return float(numpy.trapezoid(values, grid))
+    inside = [frequency for frequency in frequencies if low < frequency < high]
+    points = numpy.array([low, *inside, high])
+    power = numpy.exp(numpy.interp(numpy.log(points), numpy.log(frequencies), numpy.log(density)))
+    return measure.integrate(points, numpy.sqrt(power), low, high) ** 2
 
 
 def bandwidth(ota1, ota2, load, output_conductance, cells1, cells2):
