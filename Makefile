@@ -1,42 +1,54 @@
 PYTHON ?= python3
+VENV := .venv
 SETUP_STAMP := build/setup.stamp
+
+# The checkout's own environment goes ahead of the machine's on PATH, because the
+# benches of signoff/vga.toml and the tests' subprocesses call python3 and tubrel by name.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all sizes netlist views layout tables signoff test setup clean
 .NOTPARALLEL:
+.DELETE_ON_ERROR:
 
 all: netlist layout signoff
 
 # size the VGA from its specification, and refresh the committed sizes and netlist
 sizes: setup
-	$(PYTHON) -m tubrel.cli size design/vga.yaml --sizes design/vga.sizes.yaml --netlist cells/vga.spice
+	$(VENV)/bin/python -m tubrel.cli size design/vga.yaml --sizes design/vga.sizes.yaml --netlist cells/vga.spice
 
 netlist: setup
-	$(PYTHON) -m tubrel.cli netlist --output build/cells/vga.spice
+	$(VENV)/bin/python -m tubrel.cli netlist --output build/cells/vga.spice
 
 # refresh the committed netlist after a change of sizes or templates
 views: setup
-	$(PYTHON) -m tubrel.cli netlist --output cells/vga.spice
+	$(VENV)/bin/python -m tubrel.cli netlist --output cells/vga.spice
 
 layout: netlist
-	$(PYTHON) -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
+	$(VENV)/bin/python -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
 
 # sweep every device at every corner into the committed tables
 tables: setup
-	$(PYTHON) -m tubrel.cli tables
+	$(VENV)/bin/python -m tubrel.cli tables
 
-signoff:
+signoff: setup
 	signoff run signoff/vga.toml
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
-# install again only after pyproject.toml changes or make clean
+# install again only after pyproject.toml changes, make clean or a new .venv
 setup: $(SETUP_STAMP)
 
-$(SETUP_STAMP): pyproject.toml
-	$(PYTHON) -m pip install -e '.[test]'
+$(SETUP_STAMP): pyproject.toml $(VENV)/pyvenv.cfg
+	$(VENV)/bin/python -m pip install -e '.[test]'
 	@mkdir -p $(@D)
 	@touch $@
+
+# The environment is made once and kept by make clean. A half-made one is removed
+# first, so that $(PYTHON) is looked up on the machine's PATH and not in .venv/bin.
+$(VENV)/pyvenv.cfg:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
+import hashlib
 import re
 from pathlib import Path
 
@@ -171,17 +172,22 @@ def test_refuses_binary_netlist(tmp_path):
     refused(path, None, r"not a text netlist \(byte 14 is not UTF-8\)")
 
 
+def checksums(folder):
+    return {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in sorted(folder.iterdir())}
+
+
 def layout_files(folder):
     return sorted(path.name for path in folder.glob("*") if path.suffix in (".gds", ".mag"))
 
 
 @pytest.mark.parametrize("stage", ["netlist", "floorplan"])
-def test_failed_run_leaves_no_layout(tmp_path, monkeypatch, stage):
+def test_failed_run_leaves_the_earlier_layout_as_it_was(tmp_path, monkeypatch, stage):
     good = tmp_path / "vga.spice"
     good.write_text(netlist.render(sizes.load(ROOT / "design" / "vga.sizes.yaml")))
     output = tmp_path / "layout"
     layout.build(good, output)
     assert "vga.gds" in layout_files(output)
+    before = checksums(output)
 
     if stage == "netlist":
         garbled = tmp_path / "garbled.spice"
@@ -195,7 +201,7 @@ def test_failed_run_leaves_no_layout(tmp_path, monkeypatch, stage):
         monkeypatch.setattr(floorplan, "plan", fail)
         with pytest.raises(LayoutError, match="reaches no transistor"):
             layout.build(good, output)
-    assert not output.exists() or not layout_files(output)
+    assert checksums(output) == before
 
 
 def test_refuses_a_folder_it_did_not_write(tmp_path):

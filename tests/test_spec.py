@@ -80,6 +80,19 @@ def test_committed_spec_loads():
     (("crossings", 0, "process"), "xx", "crossings[0].process", "'xx' is not a section of the kit"),
     (("crossings", 1), {"process": "sf", "temp": 0, "supply": "1.2 V"}, "crossings[1]", "repeats the point sf_0c_1.2v"),
     (("rows", "psrr", "min"), 40, "rows.psrr.min", "40 differs from 50"),
+
+    # conditions against the locked row or corner that each stands for, and just past them
+    (("supply",), "1.1 V", "supply", "1.1 V differs from the corners' 1.2 V"),
+    (("supply",), "1.21 V", "supply", "1.21 V differs from the corners' 1.2 V"),
+    (("load",), "50 nF", "load", "50 nF differs from the 5 pF of the bandwidth row"),
+    (("load",), "5.01 pF", "load", "5.01 pF differs from the 5 pF of the bandwidth row"),
+    (("signal",), "2 V", "signal", "2 V differs from the 150 mV peak to peak of the thd row"),
+    (("signal",), "151 mV", "signal", "151 mV differs from the 150 mV peak to peak"),
+    (("noise_band",), ["10 Hz", "10 kHz"], "noise_band", r"10 Hz to 10 kHz differs from the band of the input_noise row \(100 Hz to 10 kHz\)"),
+    (("noise_band",), ["100 Hz", "10.1 kHz"], "noise_band", "100 Hz to 10.1 kHz differs"),
+    (("input_common_mode",), "0.56 V", "input_common_mode", "0.56 V differs from the 0.55 V at which the benches drive"),
+    (("crossings", 4, "supply"), "1.079 V", "crossings[4].supply", "1.079 V lies more than 10% from the 1.2 V supply"),
+    (("crossings", 4, "supply"), "1.321 V", "crossings[4].supply", "1.321 V lies more than 10% from the 1.2 V supply"),
 ])
 def test_refuses_one_changed_field(tmp_path, keys, value, field, reason):
     path = variant(tmp_path, keys, value)
@@ -130,3 +143,21 @@ def test_refuses_a_top_level_that_is_not_a_mapping(tmp_path, text):
     path.write_text(text)
     with pytest.raises(spec.SpecError, match=r"flat\.yaml: expected a mapping at the top level"):
         spec.load(path)
+
+
+@pytest.mark.parametrize("keys, value, field, expected", [
+    (("load",), "5000 fF", "load", 5e-12),
+    (("signal",), "0.15 V", "signal", 0.15),
+    (("crossings", 4, "supply"), "1.08 V", "crossings", 1.08),
+    (("crossings", 4, "supply"), "1.32 V", "crossings", 1.32),
+])
+def test_accepts_a_condition_at_its_row_or_edge(tmp_path, keys, value, field, expected):
+    loaded = spec.load(variant(tmp_path, keys, value))
+    found = loaded.crossings[4]["supply"] if field == "crossings" else getattr(loaded, field)
+    assert found == pytest.approx(expected)
+
+
+def test_reads_an_exponent_without_a_point_as_a_number(tmp_path):
+    path = tmp_path / "vga.yaml"
+    path.write_text(COMMITTED.read_text().replace("ic: 0.00053", "ic: 5e-4"))
+    assert spec.load(path).groups["degeneration"].ic == pytest.approx(5e-4)

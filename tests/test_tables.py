@@ -274,3 +274,33 @@ def test_the_command_line_refuses_an_unknown_device(tmp_path, capsys):
     assert cli.main(["tables", "--device", "nokit_fet", "--output", str(tmp_path)]) == 1
     assert "no sweep for device 'nokit_fet'" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_a_table_under_another_tables_name_is_refused(tmp_path):
+    copied = tmp_path / "nfet_01v8_lvt_ff_50c.csv.gz"
+    copied.write_bytes(tables.table_path("nfet_01v8_lvt", "tt_0c").read_bytes())
+    with pytest.raises(tables.TableError, match=r"header holds nfet_01v8_lvt at tt_0c, but the file name says "
+                                               r"nfet_01v8_lvt at ff_50c"):
+        tables.load(copied)
+    other = tmp_path / "pfet_01v8_lvt_tt_0c.csv.gz"
+    other.write_bytes(tables.table_path("nfet_01v8_lvt", "tt_0c").read_bytes())
+    with pytest.raises(tables.TableError, match=r"header holds nfet_01v8_lvt at tt_0c, but the file name says pfet_01v8_lvt"):
+        tables.load(other)
+
+
+def test_a_failed_sweep_leaves_every_table_as_it_was(tmp_path, monkeypatch):
+    output = tmp_path / "tables"
+    output.mkdir()
+    for device in ("nfet_01v8_lvt", "nfet_03v3_nvt"):
+        (output / f"{device}_tt_0c.csv.gz").write_bytes(b"earlier")
+
+    def sweep(device, corner, folder, **keywords):
+        if device == "nfet_03v3_nvt":
+            raise spice.SpiceError("ngspice failed (a planted failure)")
+        return exponential_rows()
+
+    monkeypatch.setattr(tables, "sweep", sweep)
+    with pytest.raises(spice.SpiceError, match="planted"):
+        tables.build(output, ["nfet_01v8_lvt", "nfet_03v3_nvt"], ["tt_0c"], workers=1, folder=tmp_path / "runs",
+                     report=lambda line: None)
+    assert sorted(path.read_bytes() for path in output.iterdir()) == [b"earlier", b"earlier"]

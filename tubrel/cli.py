@@ -54,10 +54,11 @@ def main(argv=None):
         if arguments.command == "size":
             result = size.build(arguments.specification, arguments.sizes, arguments.netlist)
             print(size.report(result))
-            print(f"tubrel: wrote {arguments.sizes} and {arguments.netlist}")
             if result.misses:
-                print(f"tubrel: {arguments.specification}: {len(result.misses)} headroom misses", file=sys.stderr)
+                print(f"tubrel: {arguments.specification}: {len(result.misses)} headroom misses, "
+                      f"so {arguments.sizes} and {arguments.netlist} were left as they were", file=sys.stderr)
                 return 1
+            print(f"tubrel: wrote {arguments.sizes} and {arguments.netlist}")
         elif arguments.command == "netlist":
             netlist.build(arguments.sizes, arguments.output)
         elif arguments.command == "layout":
@@ -79,6 +80,9 @@ def main(argv=None):
     except OSError as error:
         print(f"tubrel: {describe(error)}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("tubrel: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

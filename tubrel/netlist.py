@@ -2,6 +2,8 @@
 
 import errno
 import os
+import signal
+import tempfile
 import traceback
 from pathlib import Path
 
@@ -67,25 +69,65 @@ def repository_path(path):
     return absolute.as_posix()
 
 
-def write(path, text):
+def check_output(path):
+    """Refuses an output that is not a regular file or cannot be made, before any work is done."""
     path = Path(path)
     if path.is_dir():
         raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
+    if path.exists() and not path.is_file():
+        raise sizes_module.SizesError(f"{path}: exists and is not a regular file")
     for folder in path.parents:
         if folder.exists():
             if not folder.is_dir():
                 raise NotADirectoryError(errno.ENOTDIR, os.strerror(errno.ENOTDIR), str(folder))
             break
-    path.parent.mkdir(parents=True, exist_ok=True)
 
-    # Write beside the output and rename, so that a failed write leaves no partial netlist.
-    partial = path.with_name(path.name + ".partial")
+    # Root passes every permission test, so the folder is probed with a real file.
     try:
-        partial.write_text(text)
-        partial.replace(path)
+        handle, probe = tempfile.mkstemp(dir=folder, prefix=f".{path.name}.", suffix=".probe")
     except OSError as error:
-        partial.unlink(missing_ok=True)
         raise OSError(error.errno, error.strerror, str(path)) from error
+    os.close(handle)
+    os.unlink(probe)
+
+
+def write_all(outputs):
+    """Writes (path, text or bytes) pairs beside their outputs, then renames them all, or writes none."""
+    for path, _ in outputs:
+        check_output(path)
+    partials = []
+    try:
+        for path, text in outputs:
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partial = path.with_name(path.name + ".partial")
+            partials.append(partial)
+            try:
+                if isinstance(text, bytes):
+                    partial.write_bytes(text)
+                else:
+                    partial.write_text(text)
+            except OSError as error:
+                raise OSError(error.errno, error.strerror, str(path)) from error
+
+        # An interrupt between the renames would leave one output new and one old.
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+        try:
+            for partial, (path, _) in zip(partials, outputs):
+                try:
+                    partial.replace(path)
+                except OSError as error:
+                    raise OSError(error.errno, error.strerror, str(path)) from error
+            partials = []
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+    finally:
+        for partial in partials:
+            partial.unlink(missing_ok=True)
+
+
+def write(path, text):
+    write_all([(path, text)])
 
 
 def build(sizes_path, output):

@@ -9,8 +9,9 @@ device, and the bandwidth with OTA2's mirror poles.
 """
 
 import math
+import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
+import signal
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -37,6 +38,8 @@ TOLERANCE = 0.25
 ROW_RATIOS = (1, 3.16, 10)
 # how far past the table's greatest VSB a bias may be extrapolated, in V
 EXTEND = 0.3
+# frequencies searched for the -3 dB point
+GRID_HZ = (10.0, 1e8)
 
 
 class SizeError(ValueError):
@@ -358,13 +361,14 @@ def bandwidth(ota1, ota2, load, output_conductance, cells1, cells2):
         s = 2j * math.pi * frequency
         return abs(cells1 * cell_gain(ota1, frequency) / (output_conductance + s * load + cells2 * cell_gain(ota2, frequency)))
 
-    start = gain(1.0)
-    target = start * 10 ** (-3 / 20)
-    grid = numpy.geomspace(10.0, 1e8, 3000)
+    target = gain(0.0) * 10 ** (-3 / 20)
+    grid = numpy.geomspace(*GRID_HZ, 3000)
     values = numpy.array([gain(frequency) for frequency in grid])
     below = numpy.nonzero(values < target)[0]
-    if not below.size:
-        raise SizeError("the predicted gain never falls 3 dB below its low-frequency value")
+    if not below.size or below[0] == 0:
+        single_pole = cells2 * ota2.gm / (2 * math.pi * load)
+        raise SizeError(f"the predicted bandwidth lies outside the {GRID_HZ[0]:g} Hz to {GRID_HZ[1]:g} Hz grid "
+                        f"(Gm2/(2 pi C) is {single_pole:.3g} Hz into {load:.3g} F)")
     index = below[0]
     low, high = grid[index - 1], grid[index]
     return float(math.exp(numpy.interp(math.log(target), [math.log(values[index]), math.log(values[index - 1])],
@@ -527,6 +531,7 @@ class Result:
     floor_w: float
     area_um2: float
     misses: list
+    written: bool = False
 
 
 def power_floor(specification, noise_limit_v, bandwidth_hz):
@@ -556,6 +561,11 @@ def predict_job(job):
     return predict(*job)
 
 
+def ignore_interrupt():
+    # Ctrl-C reaches every process of the group, and only the parent reports it.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
 def run(specification, folder=str(tables.OUTPUT), workers=None):
     corners = list(specification.corners)
     points = [{"name": name, "table": name, "supply": specification.corners[name]["supply"],
@@ -564,7 +574,8 @@ def run(specification, folder=str(tables.OUTPUT), workers=None):
                for point in specification.crossings]
     workers = workers or min(len(points), os.cpu_count() or 1)
 
-    with ProcessPoolExecutor(workers) as pool:
+    # Leaving the block terminates the workers, also on an interrupt.
+    with multiprocessing.get_context("fork").Pool(workers, initializer=ignore_interrupt) as pool:
         def each_corner(sizes_, mismatch):
             jobs = [(sizes_, specification, corner, None, folder, mismatch) for corner in corners]
             return dict(zip(corners, pool.map(predict_job, jobs)))
@@ -681,11 +692,47 @@ def within(predicted, simulated, tolerance=TOLERANCE):
     return abs(predicted / simulated - 1) <= tolerance
 
 
+def check_tables(specification, folder=str(tables.OUTPUT)):
+    """Every table that the corners and crossing points read, and every group's length in its sweep,
+    before the work, naming the field of the specification file."""
+    devices = sorted({group.device for group in specification.groups.values()})
+    points = [(f"corners.{name}", name) for name in specification.corners]
+    points += [(point["field"], crossing_table(point)) for point in specification.crossings]
+    for field, corner in points:
+        for name in devices:
+            path = tables.table_path(name, corner, folder)
+            if not path.is_file():
+                raise spec.SpecError(f"{specification.path}: {field}: no table {path} for {name} at {corner}")
+    for name, group in specification.groups.items():
+        swept = tables.LENGTHS[group.device]
+        if not any(abs(group.length - length) < 1e-6 for length in swept):
+            raise spec.SpecError(f"{specification.path}: groups.{name}.l: {group.device} is not swept at "
+                                 f"{group.length:g} um (swept at {', '.join(f'{length:g}' for length in swept)} um)")
+
+
+def check_outputs(spec_path, sizes_path, netlist_path):
+    """Two distinct outputs, neither the specification file, each a regular file or none yet."""
+    if os.path.realpath(sizes_path) == os.path.realpath(netlist_path):
+        raise SizeError(f"{sizes_path}: named as both the sizes file and the netlist")
+    for path in (sizes_path, netlist_path):
+        if os.path.realpath(path) == os.path.realpath(spec_path) or (
+                Path(path).is_file() and Path(spec_path).is_file() and os.path.samefile(path, spec_path)):
+            raise SizeError(f"{path}: is the specification file, not an output")
+        netlist.check_output(path)
+
+
 def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folder=str(tables.OUTPUT)):
+    """Sizes the VGA and writes the sizes file and its netlist together, or nothing when a row misses."""
     specification = spec.load(spec_path)
+    check_tables(specification, folder)
+    check_outputs(spec_path, sizes_path, netlist_path)
     result = run(specification, folder)
+    if result.misses:
+        return result
+
     text = sizes_text(result, netlist.repository_path(spec_path))
-    sizes.check(yaml.safe_load(text), str(sizes_path))
-    netlist.write(sizes_path, text)
-    netlist.build(sizes_path, netlist_path)
+    checked = sizes.check(yaml.load(text, Loader=sizes.UniqueKeyLoader), str(sizes_path))
+    rendered = netlist.render(checked, netlist.repository_path(sizes_path))
+    netlist.write_all([(sizes_path, text), (netlist_path, rendered)])
+    result.written = True
     return result

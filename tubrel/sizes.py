@@ -52,6 +52,15 @@ class UniqueKeyLoader(yaml.SafeLoader):
         return super().construct_mapping(node, deep=deep)
 
 
+# PyYAML follows YAML 1.1, which reads 5e-4 (no point in the mantissa) as a string. Numbers
+# are resolved as YAML 1.2 reads them, so an inversion coefficient can be written so.
+UniqueKeyLoader.add_implicit_resolver(
+    "tag:yaml.org,2002:float",
+    re.compile(r"^[-+]?(?:[0-9][0-9_]*(?:\.[0-9_]*)?|\.[0-9_]+)[eE][-+]?[0-9]+$"),
+    list("-+0123456789."),
+)
+
+
 def undecodable(path, error):
     return f"{path}: not UTF-8 text (byte {error.object[error.start]:#04x} at offset {error.start})"
 

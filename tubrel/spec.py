@@ -16,10 +16,16 @@ from . import kit, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vga.limits.toml"
+# The specification's benches drive the inputs at this deck's common mode
+COMMON_MODE_BENCH = ROOT / "benches" / "gain.sp"
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkM]?)(A|V|F|Hz|m)\s*")
 KINDS = {"A": "a current", "V": "a voltage", "F": "a capacitance", "Hz": "a frequency", "m": "a length"}
+# a quantity as a row's text states it, such as "5 pF" or "150 mVpp"
+STATED = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)\s*([fpnumkM]?)(F|Vpp|Hz)\b")
+# how far a crossing point's supply may lie from the corners'
+CROSSING_SUPPLY = 0.1
 
 GROUPS = ("pair", "degeneration", "pmos_load", "pmos_cascode", "nmos_mirror", "nmos_cascode",
           "unit", "pmos_diode", "pmos_stack", "nmos_stack")
@@ -168,6 +174,60 @@ def check_group(reader, value, field, fixed=False):
     return Group(device, length, finger, ic)
 
 
+def show(value, unit):
+    """A value with the SI prefix that puts its number between 1 and 1000, as '50 nF'."""
+    for prefix, scale in sorted(PREFIXES.items(), key=lambda item: -item[1]):
+        if abs(value) >= scale * 0.9995:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.4g} {unit}"
+
+
+def stated(locked_rows, row, unit, limits_path):
+    """The quantities of one unit that a locked row's text names, in SI units."""
+    text = locked_rows.get(row, {}).get("about", "")
+    found = [float(number) * PREFIXES[prefix] for number, prefix, kind in STATED.findall(text) if kind == unit]
+    if not found:
+        raise SpecError(f"{limits_path}: row {row} states no quantity in {unit} ({text!r})")
+    return found
+
+
+def same(value, reference):
+    return math.isclose(value, reference, rel_tol=1e-9)
+
+
+def bench_common_mode(path=COMMON_MODE_BENCH):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from error
+    match = re.search(r"^vinp\s+inp\s+0\s+dc\s+(\S+)", text, re.M | re.I)
+    if not match:
+        raise SpecError(f"{path}: no 'vinp inp 0 dc' source to read the input common mode from")
+    return float(match[1])
+
+
+def check_conditions(reader, locked_rows, locked_corners, limits_path, supply, load, common_mode, signal, band):
+    """Each condition of the file against the locked row or corner that it stands for."""
+    supplies = {corner["vdd"] for corner in locked_corners.values()}
+    if not any(same(supply, volts) for volts in supplies):
+        reader.fail("supply", f"{supply:g} V differs from the corners' {', '.join(f'{volts:g}' for volts in sorted(supplies))} V "
+                              f"in {limits_path}")
+    loads = stated(locked_rows, "bandwidth", "F", limits_path)
+    if not any(same(load, farads) for farads in loads):
+        reader.fail("load", f"{show(load, 'F')} differs from the {show(loads[0], 'F')} of the bandwidth row in {limits_path}")
+    swings = stated(locked_rows, "thd", "Vpp", limits_path)
+    if not any(same(signal, volts) for volts in swings):
+        reader.fail("signal", f"{show(signal, 'V')} differs from the {show(swings[0], 'V')} peak to peak of the thd row in {limits_path}")
+    edges = stated(locked_rows, "input_noise", "Hz", limits_path)
+    if len(edges) != 2 or not (same(band[0], edges[0]) and same(band[1], edges[1])):
+        reader.fail("noise_band", f"{show(band[0], 'Hz')} to {show(band[1], 'Hz')} differs from the band of the "
+                                  f"input_noise row ({' to '.join(show(edge, 'Hz') for edge in edges)}) in {limits_path}")
+    driven = bench_common_mode()
+    if not same(common_mode, driven):
+        reader.fail("input_common_mode", f"{common_mode:g} V differs from the {driven:g} V at which the benches drive "
+                                         f"the inputs ({COMMON_MODE_BENCH.relative_to(ROOT)})")
+
+
 def check(data, path, limits_path=LIMITS):
     reader = Reader(path)
     if not isinstance(data, dict):
@@ -206,6 +266,7 @@ def check(data, path, limits_path=LIMITS):
         reader.fail("noise_band", "the lower edge must lie below the upper one")
 
     rows = check_rows(reader, data["rows"], locked_rows, limits_path)
+    check_conditions(reader, locked_rows, locked_corners, limits_path, supply, load, common_mode, signal, band)
 
     corners = reader.mapping(data["corners"], "corners", tuple(locked_corners))
     checked_corners = {}
@@ -228,10 +289,12 @@ def check(data, path, limits_path=LIMITS):
             reader.fail(f"{field}.process", f"{point['process']!r} is not a section of the kit")
         temp = reader.number(point["temp"], f"{field}.temp", positive=False)
         volts = reader.quantity(point["supply"], f"{field}.supply", "V")
+        if abs(volts / supply - 1) > CROSSING_SUPPLY + 1e-9:
+            reader.fail(f"{field}.supply", f"{volts:g} V lies more than {CROSSING_SUPPLY:.0%} from the {supply:g} V supply")
         name = f"{point['process']}_{temp:g}c_{volts:g}v"
         if any(earlier["name"] == name for earlier in checked_crossings):
             reader.fail(field, f"repeats the point {name}")
-        checked_crossings.append({"name": name, "process": point["process"], "temp": temp, "supply": volts})
+        checked_crossings.append({"name": name, "field": field, "process": point["process"], "temp": temp, "supply": volts})
 
     topology = reader.mapping(data["topology"], "topology", (*TOPOLOGY, *COUNTS))
     for key, drawn in TOPOLOGY.items():

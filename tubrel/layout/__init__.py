@@ -40,8 +40,7 @@ def check_output(output):
 def build(netlist_path, output):
     """Draws the layout in a sibling folder, which replaces the output folder once Magic has written the GDS.
 
-    A failed run removes the output folder, so that signoff cannot read the GDS of an earlier run,
-    and keeps the sibling folder for its logs.
+    A failed run leaves the output folder as it was and keeps the sibling folder for its logs.
     """
     started = time.monotonic()
     output = Path(output)
@@ -49,14 +48,9 @@ def build(netlist_path, output):
     work = output.resolve().with_name(output.resolve().name + ".partial")
     if work.exists():
         shutil.rmtree(work)
-    try:
-        netlist = reader.read(netlist_path)
-        work.mkdir(parents=True)
-        bounds = draw(netlist, work)
-    except BaseException:
-        if output.exists():
-            shutil.rmtree(output)
-        raise
+    netlist = reader.read(netlist_path)
+    work.mkdir(parents=True)
+    bounds = draw(netlist, work)
 
     if output.exists():
         shutil.rmtree(output)
