@@ -1,10 +1,10 @@
 # Sizing the VGA with `tubrel size`
 
 `tubrel size design/vga.yaml` (or `make sizes`) reads the VGA's specification, sizes every
-device group from the device tables, writes `design/vga.sizes.yaml` and refreshes
-`cells/vga.spice`. It then prints what it predicts for every corner, the headroom at the
-corners and crossings, the gate area and the power floor. It exits with 1 when a tail or
-input device is predicted under 4 UT of VDS.
+device group from the device tables, and prints what it predicts for every corner, the
+headroom at the corners and crossings, the gate area and the power floor. It then writes
+`design/vga.sizes.yaml` and refreshes `cells/vga.spice`, both together. When a tail or input
+device is predicted under 4 UT of VDS it exits with 1 and writes neither.
 
 The specification file holds the rows of `signoff/vga.limits.toml` by name, and the loader
 refuses a row whose figure, unit or limit differs from the locked one. Every quantity carries
