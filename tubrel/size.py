@@ -531,7 +531,6 @@ class Result:
     floor_w: float
     area_um2: float
     misses: list
-    written: bool = False
 
 
 def power_floor(specification, noise_limit_v, bandwidth_hz):
@@ -734,5 +733,4 @@ def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folder=str(tables.O
     checked = sizes.check(yaml.load(text, Loader=sizes.UniqueKeyLoader), str(sizes_path))
     rendered = netlist.render(checked, netlist.repository_path(sizes_path))
     netlist.write_all([(sizes_path, text), (netlist_path, rendered)])
-    result.written = True
     return result
