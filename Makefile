@@ -26,9 +26,10 @@ views: setup
 layout: netlist
 	$(VENV)/bin/python -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
 
-# sweep every device at every corner into the committed tables
+# sweep every device at every corner into the committed tables, or with FINGER=1 (um)
+# sweep that finger width of every device into build/tables
 tables: setup
-	$(VENV)/bin/python -m tubrel.cli tables
+	$(VENV)/bin/python -m tubrel.cli tables $(if $(FINGER),--finger $(FINGER))
 
 signoff: setup
 	signoff run signoff/vga.toml

@@ -3,9 +3,11 @@ Design review of the VGA
 
 The plan's design review found fourteen faults (R1 to R14). A second review added the mismatch
 case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
-random draw that no row caught are kept as F1 and F2. This table keeps each of them with the fix we built and the test or run that
-covers it. A finding whose part is not built yet names the part, and the row
-``tubrel:review:table`` stays in ``signoff/pending`` until every finding has a test or a run.
+random draw that no row caught are kept as F1 and F2. A review of the first release's sizes
+and of the next steps added T1 to T11, and the table holds those that are built. This table
+keeps each finding with the fix we built and the test or run that covers it. A finding whose
+part is not built yet names the part, and the row ``tubrel:review:table`` stays in
+``signoff/pending`` until every finding has a test or a run.
 Figures quoted here come from the sign-off run described in ``doc/results.md``.
 
 .. list-table::
@@ -228,3 +230,35 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
      - With S2 mended the healthy block reads at most 0.47 %, and the same fault on the split
        cell (the lower device of the first stack doubled) reads 2.42 to 2.55 %.
      - ``[[fault]] bump_device_wide``, caught by spec:thd
+   * - T1
+     - Tables answered only at swept lengths. Of 60 random points, 46 were refused for an
+       off-grid length (every pfet point), and 1 µm fingers predicted from VGS were off by
+       +35, +31 and -15 %, because a 10 µm finger's current was scaled to any finger width.
+     - blocks use case 1 for any design but the VGA
+     - A table is one device, corner and finger width. Its length grid holds both edges of
+       every model bin and points inside, and the reader interpolates in ln L only inside one
+       bin and never extrapolates. A width, length, bias or current that no table covers is
+       refused with the device, the value and what the tables hold. Our own 60 random points
+       (seed 1, every committed width, lengths off the grid, IC 0.01 to 30) all lie within
+       10 %, the worst at -5.6 % in gm and -7.0 % in ID at the predicted VGS.
+     - ``tests/test_usecase1.py`` (random-point acceptance with its table of errors, listed
+       misses in ``KNOWN_MISSES``), ``tests/test_table_reading.py`` (refusals, bins and a
+       point between two swept VDS against a direct run); figures in ``doc/gmid.md``. The
+       review's own held-out draw was not rerun here.
+   * - T6
+     - One table per finger width would refuse the finger of OTA1's trimmed tail unit.
+     - blocks ``tubrel size``
+     - A table answers for fingers within 5 % of its own width in the same model width bin,
+       scaled by W. The tail unit's 10.13 µm fingers read the 10 µm table, within 1 % of a
+       direct run of the drawn device.
+     - ``tests/test_table_reading.py`` (the trimmed tail's finger against a direct run, a
+       finger just past 5 % on either side, the nearer of two tables in either order, and a
+       table in another width bin)
+   * - T8
+     - Tables for every width in every bin would break the 40 MB budget.
+     - minor
+     - The committed set holds only the widths that the VGA draws (0.42, 10 and 40 µm for
+       the lvt nfet, 0.42 and 10 µm for the lvt pfet, 10 µm for the native device), 34.0 MB
+       at ten corners. ``make tables FINGER=1`` sweeps any other width into ``build/tables/``.
+     - ``tests/test_tables.py`` (size of the committed set, a table for every finger width of
+       the sizes file)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/gmid/*.png and the tables of doc/gmid.md from the device tables.
+"""Generates doc/gmid/*.png and the tables of doc/gmid.md from the 10 µm device tables.
 
 Run from the repository root as `python3 doc/gmid_figures.py`. The plots are written to
 doc/gmid/ and the Markdown tables are printed to stdout.
@@ -19,6 +19,8 @@ OUTPUT = Path(__file__).resolve().parent / "gmid"
 LENGTHS = {"nfet_01v8_lvt": 1.5, "pfet_01v8_lvt": 3.5, "nfet_03v3_nvt": 0.9}
 VDS = 0.2
 VSB = 0
+# finger width of the tables read
+FINGER = 10
 # The extremes are drawn wide and pale under the typical corners, which they nearly cover
 PLOTTED = {
     "ss_0c": {"color": "tab:green", "linewidth": 4, "alpha": 0.4},
@@ -33,14 +35,14 @@ MARKED = (0.01, 0.1, 1, 10)
 def study(device, corner):
     """The design curve of one corner and the figures that the tables report."""
     length = LENGTHS[device]
-    table = tables.load(tables.table_path(device, corner))
-    curve, n, per_square = acceptance.curve_and_slope(table, length, VDS, VSB)
-    ut = ekv.thermal_voltage(table.temp)
+    reader = tables.device(device, corner, FINGER, (tables.OUTPUT,))
+    curve, n, per_square = acceptance.curve_and_slope(reader, length, VDS, VSB)
+    ut = ekv.thermal_voltage(reader.temp)
     limit = ekv.weak_inversion_gm_id(n, ut)
 
-    sweep = table.sweep(length, VDS, VSB)
-    peak = int((sweep["gm"] / sweep["id"]).to_numpy().argmax())
-    body = 1 + sweep["gmb"].iloc[peak] / sweep["gm"].iloc[peak]
+    columns = reader.columns(length, VDS, VSB)
+    peak = int((columns["gm"] / columns["id"]).argmax())
+    body = 1 + columns["gmb"][peak] / columns["gm"][peak]
 
     return {
         "curve": curve, "n": n, "ut": ut, "limit": limit, "per_square": per_square, "body": body,
@@ -75,7 +77,7 @@ def plot(device, results):
     axes.set_ylim(0, 40)
     axes.set_xlabel("ID/(W/L) (A)")
     axes.set_ylabel("gm/ID (1/V)")
-    axes.set_title(f"{device}, L = {LENGTHS[device]:g} µm, VDS = {VDS:g} V, VSB = {VSB:g} V", fontsize=10)
+    axes.set_title(f"{device}, {FINGER:g} µm fingers, L = {LENGTHS[device]:g} µm, VDS = {VDS:g} V, VSB = {VSB:g} V", fontsize=10)
     axes.grid(True, which="major", linewidth=0.4, alpha=0.6)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()

@@ -58,7 +58,7 @@ def test_a_gm_id_outside_the_table_fails(curve, ratio):
 
 
 def test_a_sweep_that_is_not_in_the_table_fails():
-    with pytest.raises(design.DesignError, match=r"no sweep at l 3 um, vds 0\.2 V, vsb 0 V \(lengths 2;"):
+    with pytest.raises(tables.TableError, match=r"l = 3 um lies outside the swept lengths \(2 um\)"):
         design.Curve.from_table(synthetic_table(), 3, 0.2, 0)
 
 

@@ -127,9 +127,11 @@ def test_the_netlist_command_refuses_a_special_file(tmp_path, capsys):
 
 BEFORE_WORK = [
     ("crossing_temperature", "{process: sf, temp: 0, supply: 1.2 V}", "{process: sf, temp: 25, supply: 1.2 V}",
-     "crossings[0]: no table "),
-    ("length_off_the_sweep", "l: 3.5 um, finger: 10 um, ic: 0.04", "l: 10 um, finger: 10 um, ic: 0.04",
-     "groups.pmos_load.l: pfet_01v8_lvt is not swept at 10 um"),
+     "crossings[0]: groups.pair.finger: nfet_03v3_nvt at sf_25c: no table answers for fingers of 10 um"),
+    ("length_past_the_tables", "l: 3.5 um, finger: 10 um, ic: 0.04", "l: 15 um, finger: 10 um, ic: 0.04",
+     "groups.pmos_load.l: pfet_01v8_lvt at tt_0c in 10 um fingers"),
+    ("finger_with_no_table", "l: 3.5 um, finger: 10 um, ic: 0.04", "l: 3.5 um, finger: 1 um, ic: 0.04",
+     "corners.tt_0c: groups.pmos_load.finger: pfet_01v8_lvt at tt_0c: no table answers for fingers of 1 um"),
     ("supply", "supply: 1.2 V", "supply: 3.3 V", "supply: 3.3 V differs from the corners' 1.2 V"),
     ("input_common_mode", "input_common_mode: 0.55 V", "input_common_mode: 1.0 V",
      "input_common_mode: 1 V differs from the 0.55 V at which the benches drive the inputs"),
@@ -153,11 +155,12 @@ def test_a_missing_table_is_refused_before_the_work(tmp_path, outputs, monkeypat
     no_work(monkeypatch)
     folder = tmp_path / "tables"
     folder.mkdir()
-    for table in (ROOT / "tests" / "cases" / "tables").glob("*.csv.gz"):
+    for table in (ROOT / "tests" / "cases" / "tables").glob("*.csv.xz"):
         if "_sf_" not in table.name:
             (folder / table.name).symlink_to(table)
-    with pytest.raises(size.spec.SpecError, match=r"crossings\[0\]: no table .*_sf_0c\.csv\.gz"):
-        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", folder=str(folder))
+    with pytest.raises(size.spec.SpecError, match=r"crossings\[0\]: groups\.pair\.finger: nfet_03v3_nvt at sf_0c: "
+                                                  r"no table answers for fingers of 10 um"):
+        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", folders=(str(folder),))
 
 
 # an interrupt

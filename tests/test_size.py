@@ -95,7 +95,9 @@ def test_the_gain_error_terms_add_up_to_the_error(built):
     for corner in result.corners.values():
         for ratio in size.ROW_RATIOS:
             assert sum(corner.terms[ratio].values()) == pytest.approx(corner.errors[ratio], abs=1e-9)
-            assert corner.terms[ratio]["trim"] == pytest.approx(20 * math.log10(40.56 / 40), abs=1e-9)
+            bank = result.sizes["bank"]
+            trim = bank["ota1_tail_unit"]["w"] / bank["unit"]["w"]
+            assert corner.terms[ratio]["trim"] == pytest.approx(20 * math.log10(trim), abs=1e-9)
 
 
 def ideal_tails(text, ratio1, ratio2):
@@ -122,7 +124,9 @@ def gain_errors(netlist_path, folder):
 def test_the_tail_vds_term_agrees_with_ideal_tails(built, tmp_path):
     result, folder = built
     text = (folder / "vga.spice").read_text()
-    (tmp_path / "ideal.spice").write_text(ideal_tails(text, 4 / 3 * 40.56 / 40, 4))
+    bank = result.sizes["bank"]
+    trim = bank["ota1_tail_unit"]["w"] / bank["unit"]["w"]
+    (tmp_path / "ideal.spice").write_text(ideal_tails(text, 4 / 3 * trim, 4))
     real = gain_errors(folder / "vga.spice", tmp_path / "real")
     ideal = gain_errors(tmp_path / "ideal.spice", tmp_path / "ideal")
     terms = result.corners["tt_0c"].terms
@@ -215,11 +219,18 @@ def test_a_vds_just_under_four_ut_is_a_miss(tail, pair, missed):
     assert [miss.split()[1] for miss in misses] == missed
 
 
-def test_a_supply_with_no_room_puts_the_pair_under_four_ut():
+def test_a_supply_with_little_room_puts_the_pair_under_four_ut():
     specification = spec.load(SPEC)
     sized = sizes.load(ROOT / "design" / "vga.sizes.yaml")
-    tail_vds, pair_vds, ut = size.headroom(sized, specification, {"table": "ss_0c", "supply": 0.98, "temp": 0})
-    assert pair_vds < 4 * ut < tail_vds
+    tail_vds, pair_vds, ut = size.headroom(sized, specification, {"table": "ss_0c", "supply": 1.04, "temp": 0})
+    assert 0.05 < pair_vds < 4 * ut < tail_vds
+
+
+def test_a_pair_under_its_tables_least_vds_is_a_headroom_miss():
+    specification = spec.load(SPEC)
+    sized = sizes.load(ROOT / "design" / "vga.sizes.yaml")
+    with pytest.raises(size.HeadroomError, match=r"ss_0c: pair VDS \d+\.\d mV lies under the 50 mV that its table holds"):
+        size.headroom(sized, specification, {"table": "ss_0c", "supply": 0.98, "temp": 0})
 
 
 # worst, least and greatest, in both orders
@@ -252,8 +263,8 @@ def test_the_least_vds_comes_from_either_setting(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_group_takes_the_width_of_the_corner_that_needs_most(monkeypatch, order):
     per_square = dict(zip(("tt_0c", "ff_0c"), (100e-9, 80e-9)[::order]))
-    monkeypatch.setattr(size, "device", lambda name, corner_name, folder=None: SimpleNamespace(
-        specific_current=lambda length: per_square[corner_name]))
+    monkeypatch.setattr(size, "device", lambda name, corner_name, finger, folders=None: corner_name)
+    monkeypatch.setattr(size, "specific_current", lambda corner_name, length: per_square[corner_name])
     chosen = size.size_groups(spec.load(SPEC), 1 / 3, ["tt_0c", "ff_0c"])
     # a third of the 1.167 uA tail at L = 3.5 um and IC 0.04 over 80 nA is 425 um, 43 fingers
     assert chosen["pmos_load"]["nf"] == 43
@@ -261,25 +272,13 @@ def test_a_group_takes_the_width_of_the_corner_that_needs_most(monkeypatch, orde
 
 # the device tables as the sizing step reads them
 
-def test_a_point_on_the_grid_reads_the_table_row():
-    table = tables.load(tables.table_path("nfet_01v8_lvt", "tt_0c"))
-    row = table.sweep(6, 0.2, 0).iloc[40]
-    device = size.Device(table)
-    point = device.point(6, row["vgs"], 0.2, 0)
-    assert point["id"] * table.finger_um == pytest.approx(row["id"], rel=1e-9)
-    assert point["gm"] * table.finger_um == pytest.approx(row["gm"], rel=1e-9)
-    assert device.vgs_for(6, row["id"] / table.finger_um, 0.2, 0) == pytest.approx(row["vgs"], abs=1e-9)
-
-
-def test_a_length_off_the_grid_or_a_current_past_the_sweep_fails():
-    device = size.device("pfet_01v8_lvt", "tt_0c")
-    with pytest.raises(size.SizeError, match=r"no sweep at l = 2.5 um"):
-        device.point(2.5, 0.4, 0.2, 0)
-    with pytest.raises(size.SizeError, match=r"outside the sweep"):
-        device.vgs_for(3.5, 1.0, 0.2, 0)
-    with pytest.raises(size.SizeError, match=r"beyond the table's 0.4 V"):
-        device.point(3.5, 0.4, 0.2, 0.4 + size.EXTEND + 0.01)
-    assert device.point(3.5, 0.4, 0.2, 0.4 + size.EXTEND - 0.01)["id"] > 0
+def test_a_group_finger_with_no_table_is_refused_before_the_work(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "run", lambda *arguments, **keywords: pytest.fail("sized without a table"))
+    bad = tmp_path / "vga.yaml"
+    bad.write_text(SPEC.read_text().replace("l: 3.5 um, finger: 10 um", "l: 3.5 um, finger: 1 um"))
+    with pytest.raises(spec.SpecError, match=r"corners\.tt_0c: groups\.pmos_load\.finger: pfet_01v8_lvt at tt_0c: "
+                                             r"no table answers for fingers of 1 um \(tables hold 0\.42, 10 um"):
+        size.build(bad, tmp_path / "out.yaml", tmp_path / "out.spice", folders=(str(tables.OUTPUT),))
 
 
 # the command line

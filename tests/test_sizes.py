@@ -121,6 +121,23 @@ def test_refuses_bad_sizes(tmp_path, committed, change, message):
 
 
 def test_accepts_native_forty_micron_fingers(tmp_path, committed):
+    # the models cover them, though no committed table does
     set_pair(committed, w=160, l=0.9, nf=4)
-    loaded = sizes.load(write(tmp_path, committed))
+    loaded = sizes.check(committed, str(tmp_path / "vga.sizes.yaml"))
     assert loaded["ota"]["pair"]["w"] / loaded["ota"]["pair"]["nf"] == 40
+
+
+def test_refuses_a_finger_width_with_no_table(tmp_path, committed):
+    set_pair(committed, w=50, l=0.9, nf=10)
+    with pytest.raises(sizes.SizesError, match=r"ota\.pair: nfet_03v3_nvt at tt_0c: no table answers for fingers of 5 um "
+                                               r"\(tables hold 10 um"):
+        sizes.load(write(tmp_path, committed), folders=(sizes_tables(),))
+
+
+def test_accepts_a_finger_within_five_percent_of_a_table(tmp_path, committed):
+    set_pair(committed, w=52, l=0.9, nf=5)
+    assert sizes.load(write(tmp_path, committed), folders=(sizes_tables(),))["ota"]["pair"]["w"] == 52
+
+
+def sizes_tables():
+    return ROOT / "tests" / "cases" / "tables"

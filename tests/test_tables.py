@@ -1,4 +1,4 @@
-import gzip
+import lzma
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from tubrel import cli, netlist, sizes, spice, tables
+from tubrel import cli, kit, netlist, sizes, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = tables.corners()
@@ -26,9 +26,9 @@ def exponential_rows(scale=1.0):
     return rows
 
 
-def write_text(tmp_path, text, name="table.csv.gz"):
+def write_text(tmp_path, text, name="table.csv.xz"):
     path = tmp_path / name
-    with gzip.open(path, "wt") as handle:
+    with lzma.open(path, "wt") as handle:
         handle.write(text)
     return path
 
@@ -39,26 +39,48 @@ def body(rows):
 
 # the committed tables
 
-def test_every_device_and_corner_has_a_table():
+def test_every_device_corner_and_finger_width_has_a_table():
     swept = tables.swept_corners()
     assert set(CORNERS) < set(swept) and {"sf_0c", "sf_50c", "fs_0c", "fs_50c"} < set(swept)
-    for device in tables.LENGTHS:
-        for corner in swept:
-            table = tables.load(tables.table_path(device, corner))
-            assert (table.device, table.corner, table.process) == (device, corner, swept[corner]["process"])
-            assert table.temp == swept[corner]["temp"]
-            expected = len(tables.LENGTHS[device]) * len(tables.VDS) * len(tables.body_biases(device)) * len(tables.gate_values(device))
-            assert len(table.data) == expected
+    for device, fingers in tables.FINGERS.items():
+        for finger in fingers:
+            for corner in swept:
+                table = tables.load(tables.table_path(device, corner, finger))
+                assert (table.device, table.corner, table.process) == (device, corner, swept[corner]["process"])
+                assert table.temp == swept[corner]["temp"] and table.finger_um == finger
+                expected = (len(tables.LENGTHS[device]) * len(tables.VDS[device]) * len(tables.VSB[device])
+                            * len(tables.gate_values(device)))
+                assert len(table.data) == expected
 
 
-@pytest.mark.xfail(strict=True, reason="the degeneration diodes and bump devices are drawn in 40 um fingers, "
-                   "which keeps the extracted netlist small enough for the mismatch runs; the tables stay at 10 um")
-def test_tables_are_swept_at_the_layouts_finger_width():
+def test_the_committed_tables_stay_under_forty_megabytes():
+    total = sum(path.stat().st_size for path in tables.OUTPUT.glob(f"*{tables.SUFFIX}"))
+    assert len(list(tables.OUTPUT.glob(f"*{tables.SUFFIX}"))) == sum(map(len, tables.FINGERS.values())) * 10
+    assert total < 40e6, f"{total / 1e6:.1f} MB"
+
+
+def test_every_finger_width_of_the_design_has_a_committed_table():
     design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
-    fingers = {size["w"] / size["nf"] for group in sizes.GROUPS for name, size in design[group].items()
-               if isinstance(size, dict) and "triode" not in name}
-    assert tables.FINGER_UM in fingers
-    assert all(abs(finger / tables.FINGER_UM - 1) <= 0.02 for finger in fingers)
+    fingers = {(size["device"], round(size["w"] / size["nf"], 6)) for group in sizes.GROUPS
+               for size in design[group].values() if isinstance(size, dict)}
+    assert ("nfet_01v8_lvt", 40) in fingers and ("nfet_01v8_lvt", 0.42) in fingers
+    for device, finger in sorted(fingers):
+        for corner in tables.swept_corners():
+            path = tables.find(device, corner, finger, (tables.OUTPUT,))
+            assert path.parent == tables.OUTPUT and path.name.startswith(f"{device}_{corner}_w")
+
+
+@pytest.mark.parametrize("device", sorted(tables.LENGTHS))
+def test_the_length_grid_holds_every_bin_edge_and_never_spans_one(device):
+    lengths = tables.LENGTHS[device]
+    top = 20 if device == "nfet_01v8_lvt" else min(12, kit.DEVICES[device].most_l)
+    assert lengths[0] == kit.DEVICES[device].least_l and lengths[-1] == top
+    for finger in tables.FINGERS[device]:
+        bins = kit.length_bins(device, finger)
+        edges = {edge for bin_ in bins for edge in bin_ if lengths[0] <= edge <= lengths[-1]}
+        assert edges <= set(lengths), sorted(edges - set(lengths))
+        for low, high in zip(lengths, lengths[1:]):
+            assert any(least - 1e-6 <= low and high <= most + 1e-6 for least, most in bins), (low, high)
 
 
 def test_a_forty_micron_finger_has_the_gm_over_id_of_four_ten_micron_fingers(tmp_path):
@@ -74,19 +96,19 @@ def test_a_forty_micron_finger_has_the_gm_over_id_of_four_ten_micron_fingers(tmp
 
 
 def test_a_rebuilt_subset_equals_the_committed_tables(tmp_path):
-    jobs = [("nfet_03v3_nvt", "ss_0c"), ("pfet_01v8_lvt", "ff_50c")]
+    jobs = [("nfet_03v3_nvt", "ss_0c", 10), ("pfet_01v8_lvt", "ff_50c", 0.42)]
 
     def one(job):
-        device, corner = job
-        rows = tables.sweep(device, CORNERS[corner], tmp_path / f"{device}_{corner}")
-        tables.write(tmp_path / f"{device}_{corner}.csv.gz", device, CORNERS[corner], rows)
+        device, corner, finger = job
+        rows = tables.sweep(device, CORNERS[corner], finger, tmp_path / f"{device}_{corner}")
+        tables.write(tables.table_path(device, corner, finger, tmp_path), device, CORNERS[corner], finger, rows)
         return job
 
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(one, jobs))
-    for device, corner in jobs:
-        rebuilt = tables.load(tmp_path / f"{device}_{corner}.csv.gz").data
-        committed = tables.load(tables.table_path(device, corner)).data
+    for device, corner, finger in jobs:
+        rebuilt = tables.load(tables.table_path(device, corner, finger, tmp_path)).data
+        committed = tables.load(tables.table_path(device, corner, finger)).data
         assert rebuilt.shape == committed.shape
         assert numpy.allclose(rebuilt.to_numpy(), committed.to_numpy(), rtol=1e-5, atol=0)
 
@@ -94,45 +116,45 @@ def test_a_rebuilt_subset_equals_the_committed_tables(tmp_path):
 # writing and reading
 
 def test_a_written_table_reads_back(tmp_path):
-    path = tmp_path / "round.csv.gz"
-    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], exponential_rows())
+    path = tmp_path / "round.csv.xz"
+    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], 10, exponential_rows())
     table = tables.load(path)
-    assert table.finger_um == tables.FINGER_UM
+    assert table.finger_um == 10
     assert table.data["gm"].iloc[2] == pytest.approx(30 * table.data["id"].iloc[2], rel=1e-5)
 
 
 def test_a_written_table_has_no_time_stamp(tmp_path):
-    first, second = tmp_path / "a.csv.gz", tmp_path / "b.csv.gz"
-    tables.write(first, "nfet_01v8_lvt", CORNERS["tt_0c"], exponential_rows())
-    tables.write(second, "nfet_01v8_lvt", CORNERS["tt_0c"], exponential_rows())
+    first, second = tmp_path / "a.csv.xz", tmp_path / "b.csv.xz"
+    tables.write(first, "nfet_01v8_lvt", CORNERS["tt_0c"], 10, exponential_rows())
+    tables.write(second, "nfet_01v8_lvt", CORNERS["tt_0c"], 10, exponential_rows())
     assert first.read_bytes() == second.read_bytes()
 
 
 def test_a_table_says_it_is_generated(tmp_path):
-    path = tmp_path / "said.csv.gz"
-    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], exponential_rows())
-    assert gzip.open(path, "rt").readline().startswith("# Generated by `tubrel tables`")
+    path = tmp_path / "said.csv.xz"
+    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], 10, exponential_rows())
+    assert lzma.open(path, "rt").readline().startswith("# Generated by `tubrel tables`")
 
 
 # failing inputs of the loader
 
 def test_a_missing_table_fails(tmp_path):
-    with pytest.raises(tables.TableError, match=r"absent\.csv\.gz: no such table"):
-        tables.load(tmp_path / "absent.csv.gz")
+    with pytest.raises(tables.TableError, match=r"absent\.csv\.xz: no such table"):
+        tables.load(tmp_path / "absent.csv.xz")
 
 
 def test_a_file_that_is_not_compressed_fails(tmp_path):
-    path = tmp_path / "plain.csv.gz"
+    path = tmp_path / "plain.csv.xz"
     path.write_text(HEADER + COLUMNS + "\n")
-    with pytest.raises(tables.TableError, match=r"plain\.csv\.gz: not a readable compressed table"):
+    with pytest.raises(tables.TableError, match=r"plain\.csv\.xz: not a readable compressed table"):
         tables.load(path)
 
 
 def test_a_truncated_file_fails(tmp_path):
-    path = tmp_path / "cut.csv.gz"
-    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], exponential_rows())
+    path = tmp_path / "cut.csv.xz"
+    tables.write(path, "nfet_01v8_lvt", CORNERS["tt_0c"], 10, exponential_rows())
     path.write_bytes(path.read_bytes()[:-12])
-    with pytest.raises(tables.TableError, match=r"cut\.csv\.gz: not a readable compressed table"):
+    with pytest.raises(tables.TableError, match=r"cut\.csv\.xz: not a readable compressed table"):
         tables.load(path)
 
 
@@ -173,19 +195,19 @@ def test_a_gm_id_just_past_one_over_ut_fails(tmp_path):
     with pytest.raises(tables.TableError, match=r"column id is not in amperes"):
         tables.load(write_text(tmp_path, HEADER + COLUMNS + "\n" + body(rows)))
     rows[2][5] = rows[2][4] * limit * 0.999
-    assert tables.load(write_text(tmp_path, HEADER + COLUMNS + "\n" + body(rows), "inside.csv.gz"))
+    assert tables.load(write_text(tmp_path, HEADER + COLUMNS + "\n" + body(rows), "inside.csv.xz"))
 
 
 # the sweep deck and its output
 
 def test_a_length_outside_the_model_bins_is_refused():
     with pytest.raises(sizes.SizesError, match=r"nfet_03v3_nvt has no model for l = 1\.2 um"):
-        tables.render("nfet_03v3_nvt", CORNERS["tt_0c"], lengths=(0.9, 1.2))
+        tables.render("nfet_03v3_nvt", CORNERS["tt_0c"], 10, lengths=(0.9, 1.2))
 
 
 def test_an_unknown_device_is_refused():
     with pytest.raises(tables.TableError, match=r"no sweep for device 'nfet_01v8'"):
-        tables.render("nfet_01v8", CORNERS["tt_0c"])
+        tables.render("nfet_01v8", CORNERS["tt_0c"], 10)
 
 
 def test_an_unknown_corner_is_refused(tmp_path):
@@ -194,9 +216,9 @@ def test_an_unknown_corner_is_refused(tmp_path):
 
 
 def test_the_deck_sweeps_a_pfet_with_negative_voltages():
-    deck, biases = tables.render("pfet_01v8_lvt", CORNERS["ss_0c"], lengths=(3.5,), vds_values=(0.2,), vsb_values=(0.4,))
+    deck, biases = tables.render("pfet_01v8_lvt", CORNERS["ss_0c"], 10, lengths=(3.5,), vds_values=(0.2,), vsb_values=(0.4,))
     assert "alter vd dc = -0.2" in deck and "alter vb dc = 0.4" in deck
-    assert "dc vg 0.4 -1.2 -0.02" in deck
+    assert "dc vg 0.42 -1.2 -0.03" in deck
     assert [line for line in deck.splitlines() if line.startswith(".lib ")][0].endswith(" ss")
 
 
@@ -266,8 +288,8 @@ def test_a_run_that_prints_no_noise_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(tables.spice, "run", quiet_run)
     (tmp_path / "run").mkdir()
-    with pytest.raises(tables.TableError, match=r"no noise printed at vds 0\.2, vsb 0, l 0\.9, vgs -0\.8"):
-        tables.sweep("nfet_03v3_nvt", CORNERS["tt_0c"], tmp_path / "run", lengths=(0.9,), vds_values=(0.2,), vsb_values=(0,))
+    with pytest.raises(tables.TableError, match=r"no noise printed at vds 0\.2, vsb 0, l 0\.9, vgs -0\.81"):
+        tables.sweep("nfet_03v3_nvt", CORNERS["tt_0c"], 10, tmp_path / "run", lengths=(0.9,), vds_values=(0.2,), vsb_values=(0,))
 
 
 def test_the_command_line_refuses_an_unknown_device(tmp_path, capsys):
@@ -277,24 +299,24 @@ def test_the_command_line_refuses_an_unknown_device(tmp_path, capsys):
 
 
 def test_a_table_under_another_tables_name_is_refused(tmp_path):
-    copied = tmp_path / "nfet_01v8_lvt_ff_50c.csv.gz"
-    copied.write_bytes(tables.table_path("nfet_01v8_lvt", "tt_0c").read_bytes())
-    with pytest.raises(tables.TableError, match=r"header holds nfet_01v8_lvt at tt_0c, but the file name says "
-                                               r"nfet_01v8_lvt at ff_50c"):
-        tables.load(copied)
-    other = tmp_path / "pfet_01v8_lvt_tt_0c.csv.gz"
-    other.write_bytes(tables.table_path("nfet_01v8_lvt", "tt_0c").read_bytes())
-    with pytest.raises(tables.TableError, match=r"header holds nfet_01v8_lvt at tt_0c, but the file name says pfet_01v8_lvt"):
-        tables.load(other)
+    source = tables.table_path("nfet_01v8_lvt", "tt_0c", 10).read_bytes()
+    for name, says in (("nfet_01v8_lvt_ff_50c_w10.csv.xz", "nfet_01v8_lvt at ff_50c in 10 um"),
+                       ("pfet_01v8_lvt_tt_0c_w10.csv.xz", "pfet_01v8_lvt at tt_0c in 10 um"),
+                       ("nfet_01v8_lvt_tt_0c_w40.csv.xz", "nfet_01v8_lvt at tt_0c in 40 um")):
+        copied = tmp_path / name
+        copied.write_bytes(source)
+        with pytest.raises(tables.TableError, match=rf"header holds nfet_01v8_lvt at tt_0c in 10 um fingers, "
+                                                   rf"but the file name says {says} fingers"):
+            tables.load(copied)
 
 
 def test_a_failed_sweep_leaves_every_table_as_it_was(tmp_path, monkeypatch):
     output = tmp_path / "tables"
     output.mkdir()
     for device in ("nfet_01v8_lvt", "nfet_03v3_nvt"):
-        (output / f"{device}_tt_0c.csv.gz").write_bytes(b"earlier")
+        tables.table_path(device, "tt_0c", 10, output).write_bytes(b"earlier")
 
-    def sweep(device, corner, folder, **keywords):
+    def sweep(device, corner, finger, folder, **keywords):
         if device == "nfet_03v3_nvt":
             raise spice.SpiceError("ngspice failed (a planted failure)")
         return exponential_rows()
@@ -302,5 +324,22 @@ def test_a_failed_sweep_leaves_every_table_as_it_was(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "sweep", sweep)
     with pytest.raises(spice.SpiceError, match="planted"):
         tables.build(output, ["nfet_01v8_lvt", "nfet_03v3_nvt"], ["tt_0c"], workers=1, folder=tmp_path / "runs",
-                     report=lambda line: None)
+                     report=lambda line: None, fingers=[10])
     assert sorted(path.read_bytes() for path in output.iterdir()) == [b"earlier", b"earlier"]
+
+
+def test_a_finger_outside_the_model_bins_is_refused(tmp_path, capsys):
+    assert cli.main(["tables", "--finger", "0.3", "--output", str(tmp_path)]) == 1
+    assert "finger width w/nf = 0.3 um is outside the nfet_01v8_lvt model bins" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_another_finger_width_goes_to_build_tables(monkeypatch):
+    written = []
+    monkeypatch.setattr(tables, "sweep", lambda device, corner, finger, folder, **keywords: exponential_rows())
+    monkeypatch.setattr(tables.netlist, "write_all", lambda pairs: written.extend(path for path, _ in pairs))
+    tables.build(devices=["nfet_01v8_lvt"], corner_names=["tt_0c"], fingers=[1], report=lambda line: None)
+    assert written == [tables.EXTRA / "nfet_01v8_lvt_tt_0c_w1.csv.xz"]
+    written.clear()
+    tables.build(devices=["nfet_03v3_nvt"], corner_names=["tt_0c"], report=lambda line: None)
+    assert written == [tables.OUTPUT / "nfet_03v3_nvt_tt_0c_w10.csv.xz"]

@@ -46,7 +46,9 @@ def main(argv=None):
     sweep = commands.add_parser("tables", help="sweep the kit's devices into tests/cases/tables/")
     sweep.add_argument("--device", action="append", help="one device (default: every device)")
     sweep.add_argument("--corner", action="append", help="one corner of the specification or a crossed section such as sf_0c (default: every one)")
-    sweep.add_argument("--output", default=str(tables.OUTPUT))
+    sweep.add_argument("--finger", action="append", type=float,
+                       help="a finger width in um, swept into build/tables/ (default: the committed widths of each device)")
+    sweep.add_argument("--output", help="the folder to write (default: tests/cases/tables/, or build/tables/ with --finger)")
     sweep.add_argument("--workers", type=int)
 
     arguments = parser.parse_args(argv)
@@ -72,7 +74,7 @@ def main(argv=None):
             if arguments.workers is not None and arguments.workers < 1:
                 raise tables.TableError(f"tables: --workers {arguments.workers} is not a positive count")
             tables.build(arguments.output, arguments.device, arguments.corner, arguments.workers,
-                         report=lambda line: print(line, flush=True))
+                         report=lambda line: print(line, flush=True), fingers=arguments.finger)
     except (sizes.SizesError, spec.SpecError, size.SizeError, kit.KitError, layout.LayoutError, tables.TableError,
             spice.SpiceError) as error:
         print(f"tubrel: {error}", file=sys.stderr)

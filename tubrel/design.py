@@ -1,7 +1,7 @@
 """The gm/ID design curve of one device, and the figures that follow from it.
 
-A Curve is one sweep of a table (one length, VDS and VSB) read as gm/ID, VGS, gds and
-cgg against the current density ID/(W/L). We interpolate in ln(ID/(W/L)) on the part of the
+A Curve is one sweep of a table (one length, VDS and VSB, read between the swept points
+where need be) as gm/ID, VGS, gds and cgg against the current density ID/(W/L). We interpolate in ln(ID/(W/L)) on the part of the
 sweep above the steepest point, where gm/ID falls steadily with density. Below it the
 device leaks and the curve turns back.
 """
@@ -10,6 +10,8 @@ import math
 from dataclasses import dataclass
 
 import numpy
+
+from . import tables
 
 
 class DesignError(ValueError):
@@ -32,24 +34,21 @@ class Curve:
     sid_w: numpy.ndarray
 
     @classmethod
-    def from_table(cls, table, length, vds, vsb):
-        chosen = table.sweep(length, vds, vsb)
-        if chosen.empty:
-            data = table.data
-            grid = ", ".join(f"{value:g}" for value in sorted(data["l"].unique()))
-            raise DesignError(f"{table.path}: no sweep at l {length:g} um, vds {vds:g} V, vsb {vsb:g} V "
-                              f"(lengths {grid}; vds {', '.join(f'{v:g}' for v in sorted(data['vds'].unique()))}; "
-                              f"vsb {', '.join(f'{v:g}' for v in sorted(data['vsb'].unique()))})")
-        ratio = (chosen["gm"] / chosen["id"]).to_numpy()
+    def from_device(cls, reader, length, vds, vsb):
+        """The curve of a table's device at any length, VDS and VSB that its reader answers for."""
+        columns = reader.columns(length, vds, vsb)
+        ratio = columns["gm"] / columns["id"]
         start = int(ratio.argmax())
-        rows = chosen.iloc[start:]
-        density = (rows["id"] / (table.finger_um / length)).to_numpy()
+        density = columns["id"][start:] * length
         if (numpy.diff(density) <= 0).any():
-            raise DesignError(f"{table.path}: ID does not rise with VGS at l {length:g} um, vds {vds:g} V, vsb {vsb:g} V")
-        return cls(table.device, table.corner, table.temp, length, vds, vsb, density, ratio[start:],
-                   rows["vgs"].to_numpy(), (rows["gds"] / rows["id"]).to_numpy(),
-                   (rows["cgg"] / table.finger_um).to_numpy(),
-                   rows[["sid_100hz", "sid_1khz", "sid_10khz"]].to_numpy() / table.finger_um)
+            raise DesignError(f"{reader.where()}: ID does not rise with VGS at l {length:g} um, vds {vds:g} V, vsb {vsb:g} V")
+        noise = numpy.stack([columns[name][start:] for name in ("sid_100hz", "sid_1khz", "sid_10khz")], axis=1)
+        return cls(reader.name, reader.corner, reader.temp, length, vds, vsb, density, ratio[start:],
+                   columns["vgs"][start:], columns["gds"][start:] / columns["id"][start:], columns["cgg"][start:], noise)
+
+    @classmethod
+    def from_table(cls, table, length, vds, vsb):
+        return cls.from_device(tables.Device(table), length, vds, vsb)
 
     def _at(self, density, values):
         if not self.density[0] <= density <= self.density[-1]:

@@ -247,13 +247,8 @@ def bins(model, lines, path):
     return found
 
 
-def pelgrom(name, length, finger, fingers=1, root=None):
-    """The Pelgrom coefficients of a kit device of this length and finger width, in um.
-
-    sigma(VT) = avt / sqrt(W L) in V and sigma(dbeta/beta) = abeta / sqrt(W L), with the
-    total width W = finger * fingers. The width goes in because some devices scale their
-    mismatch term by the total width (nfet_03v3_nvt).
-    """
+def transistor(name, root=None):
+    """The library, model file, cards, transistor card and model name of a kit device's subcircuit."""
     if name not in DEVICES:
         raise KitError(f"{name} is not one of the kit devices ({', '.join(DEVICES)})")
     model = DEVICES[name].model
@@ -268,22 +263,55 @@ def pelgrom(name, length, finger, fingers=1, root=None):
         raise KitError(f"{library}: no file of the {SECTION} section defines subcircuit {model}")
     path, lines = loaded.subcircuits[model]
 
-    local = dict(PAIR.findall(lines[0].lower()))
     instance = None
     for card in lines[1:]:
-        lower = card.lower()
-        if lower.startswith(".param"):
-            local.update(PAIR.findall(lower[len(".param"):]))
-        elif lower.startswith("m"):
+        if card.lower().startswith("m"):
             if instance is not None:
                 raise KitError(f"{path}: {model} holds more than one transistor")
-            instance = lower
+            instance = card.lower()
     if instance is None:
         raise KitError(f"{path}: {model} holds no transistor")
     head = instance.split("=", 1)[0].split()
     if len(head) < 7:
         raise KitError(f"{path}: cannot find the model name of the {model} transistor")
-    model_name = head[5]
+    return library, loaded, path, lines, instance, head[5]
+
+
+@functools.lru_cache(maxsize=None)
+def model_bins(name, root=None):
+    """(least L, greatest L, least finger W, greatest finger W) of every model bin of a device, in um."""
+    _, _, path, lines, _, model_name = transistor(name, root)
+    found = bins(model_name, lines, path)
+    if not found:
+        raise KitError(f"{path}: no .model card of {model_name}")
+    return tuple(sorted(found))
+
+
+def width_bins(name, root=None):
+    return sorted({(least_w, most_w) for _, _, least_w, most_w in model_bins(name, root)})
+
+
+def length_bins(name, finger, root=None):
+    """The length bins that a finger of this width falls in, in um."""
+    tolerance = 1e-6
+    return sorted({(least_l, most_l) for least_l, most_l, least_w, most_w in model_bins(name, root)
+                   if least_w - tolerance <= finger <= most_w + tolerance})
+
+
+def pelgrom(name, length, finger, fingers=1, root=None):
+    """The Pelgrom coefficients of a kit device of this length and finger width, in um.
+
+    sigma(VT) = avt / sqrt(W L) in V and sigma(dbeta/beta) = abeta / sqrt(W L), with the
+    total width W = finger * fingers. The width goes in because some devices scale their
+    mismatch term by the total width (nfet_03v3_nvt).
+    """
+    library, loaded, path, lines, instance, model_name = transistor(name, root)
+    model = DEVICES[name].model
+    local = dict(PAIR.findall(lines[0].lower()))
+    for card in lines[1:]:
+        lower = card.lower()
+        if lower.startswith(".param"):
+            local.update(PAIR.findall(lower[len(".param"):]))
 
     # bin by finger width, as under ngbehavior=hsa
     tolerance = 1e-6

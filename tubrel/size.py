@@ -36,8 +36,6 @@ LEAST_VDS_UT = 4
 TOLERANCE = 0.25
 # ratios of the gain error rows
 ROW_RATIOS = (1, 3.16, 10)
-# how far past the table's greatest VSB a bias may be extrapolated, in V
-EXTEND = 0.3
 # frequencies searched for the -3 dB point
 GRID_HZ = (10.0, 1e8)
 
@@ -48,97 +46,26 @@ class SizeError(ValueError):
 
 # table reading
 
-def nearest(grid, value):
-    return min(grid, key=lambda entry: abs(entry - value))
+# the committed tables first, then the widths swept on demand
+TABLES = (str(tables.OUTPUT), str(tables.EXTRA))
 
 
-class Device:
-    """One kit device at one corner, read from its table per um of width."""
-
-    LOG = ("id", "gm", "gmb", "gds", "sid_100hz", "sid_1khz", "sid_10khz")
-
-    def __init__(self, table):
-        self.table = table
-        self.path = table.path
-        self.name = table.device
-        self.corner = table.corner
-        self.temp = table.temp
-        self.ut = ekv.thermal_voltage(table.temp)
-        self.sweeps = {}
-        for (length, vds, vsb), group in table.data.groupby(["l", "vds", "vsb"]):
-            group = group.sort_values("vgs")
-            columns = {name: numpy.log(group[name].to_numpy() / table.finger_um) for name in self.LOG}
-            columns["cgg"] = group["cgg"].to_numpy() / table.finger_um
-            columns["vgs"] = group["vgs"].to_numpy()
-            self.sweeps[round(length, 4), round(vds, 4), round(vsb, 4)] = columns
-        self.lengths = sorted({key[0] for key in self.sweeps})
-        self.vds_grid = sorted({key[1] for key in self.sweeps})
-        self.vsb_grid = sorted({key[2] for key in self.sweeps})
-
-    def check_length(self, length):
-        if not any(abs(length - grid) < 1e-6 for grid in self.lengths):
-            raise SizeError(f"{self.path}: no sweep at l = {length:g} um "
-                            f"(swept at {', '.join(f'{grid:g}' for grid in self.lengths)} um)")
-        return nearest(self.lengths, length)
-
-    def _weights(self, grid, value, extend):
-        # linear between neighbours, and outward from the last two within `extend` V
-        if value <= grid[0]:
-            return [(grid[0], 1.0)]
-        if value >= grid[-1]:
-            if value > grid[-1] + extend:
-                raise SizeError(f"{self.path}: a bias of {value:.3f} V lies beyond the table's {grid[-1]:g} V")
-            low, high = grid[-2], grid[-1]
-        else:
-            high = next(entry for entry in grid if entry >= value)
-            low = grid[grid.index(high) - 1]
-        share = (value - low) / (high - low)
-        return [(low, 1 - share), (high, share)]
-
-    def curve(self, length, vds, vsb, names=None):
-        """Columns against VGS at one VDS and VSB, per um of width, logarithms for LOG."""
-        length = self.check_length(length)
-        shortfall = 0.0
-        if vds < self.vds_grid[0]:
-            # below the table's least VDS, by the weak-inversion drain factor
-            shortfall = math.log((1 - math.exp(-max(vds, 1e-4) / self.ut)) / (1 - math.exp(-self.vds_grid[0] / self.ut)))
-            vds = self.vds_grid[0]
-        total = {}
-        for vds_grid, vds_weight in self._weights(self.vds_grid, vds, extend=10):
-            for vsb_grid, vsb_weight in self._weights(self.vsb_grid, vsb, extend=EXTEND):
-                sweep = self.sweeps[length, vds_grid, vsb_grid]
-                for name in names or sweep:
-                    total[name] = total.get(name, 0.0) + vds_weight * vsb_weight * sweep[name]
-        for name in ("id", "gm", "gmb"):
-            if name in total:
-                total[name] = total[name] + shortfall
-        return total
-
-    def point(self, length, vgs, vds, vsb, names=(*LOG, "cgg")):
-        """Columns at one bias, per um of width."""
-        curve = self.curve(length, vds, vsb, (*names, "vgs"))
-        if not curve["vgs"][0] <= vgs <= curve["vgs"][-1]:
-            raise SizeError(f"{self.path}: VGS of {vgs:.3f} V lies outside the swept {curve['vgs'][0]:g} to {curve['vgs'][-1]:g} V")
-        return {name: (math.exp if name in self.LOG else float)(numpy.interp(vgs, curve["vgs"], curve[name]))
-                for name in names}
-
-    def vgs_for(self, length, current, vds, vsb):
-        """The VGS at which one um of width carries this current."""
-        curve = self.curve(length, vds, vsb, ("id", "vgs"))
-        target = math.log(current)
-        if not curve["id"][0] < target < curve["id"][-1]:
-            raise SizeError(f"{self.path}: {current:.3g} A/um at l = {length:g} um lies outside the sweep")
-        return float(numpy.interp(target, curve["id"], curve["vgs"]))
-
-    def specific_current(self, length, vds=MIRROR_VDS, vsb=0.0):
-        """IS per square of W/L from the table's gm/ID curve, as use case 1 finds it."""
-        length = self.check_length(length)
-        return acceptance.curve_and_slope(self.table, length, nearest(self.vds_grid, vds), nearest(self.vsb_grid, vsb))[2]
+class HeadroomError(SizeError):
+    """A device's VDS falls under the least VDS its table holds, which is a headroom miss."""
 
 
 @lru_cache(maxsize=None)
-def device(name, corner, folder=str(tables.OUTPUT)):
-    return Device(tables.load(tables.table_path(name, corner, folder)))
+def device(name, corner, finger, folders=TABLES):
+    return tables.device(name, corner, finger, folders)
+
+
+def model(size, corner, folders=TABLES):
+    return device(size["device"], corner, round(size["w"] / size["nf"], 6), folders)
+
+
+def specific_current(reader, length, vds=None, vsb=0.0):
+    """IS per square of W/L from the table's gm/ID curve, as use case 1 finds it."""
+    return acceptance.curve_and_slope(reader, length, MIRROR_VDS if vds is None else vds, vsb)[2]
 
 
 # sizes from the targets
@@ -162,14 +89,14 @@ def whole_fingers(width, finger):
     return max(1, round(width / finger))
 
 
-def size_groups(specification, split, corners, folder=str(tables.OUTPUT)):
+def size_groups(specification, split, corners, folders=TABLES):
     """Width of each group at its target, the widest over the corners, in whole fingers."""
     currents = group_currents(specification, max(specification.ratios), split)
     chosen = {}
     for name, group in specification.groups.items():
         widest = 0.0
         for corner in corners:
-            per_square = device(group.device, corner, folder).specific_current(group.length)
+            per_square = specific_current(device(group.device, corner, group.finger, folders), group.length)
             widest = max(widest, currents[name] * group.length / (group.ic * per_square))
         fingers = whole_fingers(widest, group.finger)
         chosen[name] = {"device": group.device, "w": round(fingers * group.finger, 4), "l": group.length, "nf": fingers,
@@ -208,36 +135,41 @@ def solve(function, low, high, count=32):
     return (low + high) / 2
 
 
-def cell(sizes_, corner, supply, common_mode, tail, folder=str(tables.OUTPUT)):
+def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
     """Operating point, transconductance, noise and poles of one OTA cell at a tail current."""
     ota = sizes_["ota"]
     pair, diode, load = ota["pair"], ota["degeneration"], ota["pmos_load"]
     bump = ota["bump"]
-    pair_model = device(pair["device"], corner, folder)
-    diode_model = device(diode["device"], corner, folder)
-    load_model = device(load["device"], corner, folder)
+    pair_model = model(pair, corner, folders)
+    diode_model = model(diode, corner, folders)
+    bump_model = model(bump, corner, folders)
+    load_model = model(load, corner, folders)
+    least_pair_vds = pair_model.vds_grid[0]
 
     def stack(branch):
         load_vsg = load_model.vgs_for(load["l"], branch / load["w"], MIRROR_VDS, 0.0)
         drain = supply - load_vsg
         source = common_mode
+        # The pair is read at the table's least VDS while a trial passes below it, and a pair
+        # that settles there is a headroom miss.
         for _ in range(12):
-            vgs = pair_model.vgs_for(pair["l"], branch / pair["w"], max(drain - source, 0.02), source)
+            vgs = pair_model.vgs_for(pair["l"], branch / pair["w"], max(drain - source, least_pair_vds), source)
             source = 0.5 * source + 0.5 * (common_mode - vgs)
         tail_node = 0.2
         for _ in range(12):
-            vgs = diode_model.vgs_for(diode["l"], branch / diode["w"], max(source - tail_node, 0.02), max(tail_node, 0))
+            vgs = diode_model.vgs_for(diode["l"], branch / diode["w"], max(source - tail_node, diode_model.vds_grid[0]),
+                                      max(tail_node, 0))
             tail_node = 0.5 * tail_node + 0.5 * (source - vgs)
         if tail_node <= 0:
             raise SizeError(f"{corner}: the tail node falls to {tail_node:.3f} V at a branch current of {branch:.3g} A")
 
         def mismatch(middle):
-            lower = diode_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"]
-            upper = diode_model.point(bump["l"], source - middle, supply - middle, middle, ("id",))["id"]
+            lower = bump_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"]
+            upper = bump_model.point(bump["l"], source - middle, supply - middle, middle, ("id",))["id"]
             return lower - upper
 
-        middle = solve(mismatch, tail_node + 1e-4, min(source - 1e-4, diode_model.vsb_grid[-1] + EXTEND))
-        bump_current = diode_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"] * bump["w"]
+        middle = solve(mismatch, tail_node + bump_model.vds_grid[0], min(source - 1e-4, bump_model.vsb_grid[-1]))
+        bump_current = bump_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"] * bump["w"]
         return source, tail_node, drain, bump_current
 
     def excess(log_branch):
@@ -247,6 +179,9 @@ def cell(sizes_, corner, supply, common_mode, tail, folder=str(tables.OUTPUT)):
 
     branch = math.exp(solve(excess, math.log(tail * 0.05), math.log(tail * 0.499)))
     source, tail_node, drain, bump_current = stack(branch)
+    if drain - source < least_pair_vds:
+        raise HeadroomError(f"{corner}: pair VDS {1e3 * (drain - source):.1f} mV lies under the "
+                            f"{1e3 * least_pair_vds:.0f} mV that its table holds")
 
     # small signal, per half cell with the tail as a differential ground
     at_pair = pair_model.point(pair["l"], common_mode - source, drain - source, source)
@@ -262,9 +197,9 @@ def cell(sizes_, corner, supply, common_mode, tail, folder=str(tables.OUTPUT)):
     for name, vds, vsb in (("pmos_load", MIRROR_VDS, 0.0), ("pmos_cascode", MIRROR_VDS, MIRROR_VDS),
                            ("nmos_mirror", MIRROR_VDS, 0.0), ("nmos_cascode", MIRROR_VDS, MIRROR_VDS)):
         size = ota[name]
-        model = device(size["device"], corner, folder)
-        vgs = model.vgs_for(size["l"], branch / size["w"], vds, vsb)
-        mirrors[name] = {key: value * size["w"] for key, value in model.point(size["l"], vgs, vds, vsb).items()}
+        reader = model(size, corner, folders)
+        vgs = reader.vgs_for(size["l"], branch / size["w"], vds, vsb)
+        mirrors[name] = {key: value * size["w"] for key, value in reader.point(size["l"], vgs, vds, vsb).items()}
     noise_columns = ("sid_100hz", "sid_1khz", "sid_10khz")
 
     def density(values):
@@ -320,27 +255,27 @@ class Corner:
     terms: dict
 
 
-def bank_factor(sizes_, corner, reference, tail_node, folder=str(tables.OUTPUT)):
+def bank_factor(sizes_, corner, reference, tail_node, folders=TABLES):
     """Tail current over reference current of one bank unit, for the tail's VDS against the diode's."""
     unit = sizes_["bank"]["unit"]
-    model = device(unit["device"], corner, folder)
+    reader = model(unit, corner, folders)
     vgs = 0.4
     for _ in range(30):
-        vgs = 0.5 * vgs + 0.5 * model.vgs_for(unit["l"], reference / unit["w"], vgs, 0.0)
-    return (model.point(unit["l"], vgs, tail_node, 0.0, ("id",))["id"]
-            / model.point(unit["l"], vgs, vgs, 0.0, ("id",))["id"]), vgs
+        vgs = 0.5 * vgs + 0.5 * reader.vgs_for(unit["l"], reference / unit["w"], vgs, 0.0)
+    return (reader.point(unit["l"], vgs, tail_node, 0.0, ("id",))["id"]
+            / reader.point(unit["l"], vgs, vgs, 0.0, ("id",))["id"]), vgs
 
 
-def tail_current(sizes_, specification, corner, supply, reference_total, references, tails, width, folder):
+def tail_current(sizes_, specification, corner, supply, reference_total, references, tails, width, folders):
     """A cell's tail current and its cell, iterated because the tail's VDS depends on it."""
     reference = reference_total / references
     ideal = reference * tails * width / sizes_["bank"]["unit"]["w"]
     current = ideal
     for _ in range(2):
-        one = cell(sizes_, corner, supply, specification.common_mode, current, folder)
-        factor, _ = bank_factor(sizes_, corner, reference, one.tail_vds, folder)
+        one = cell(sizes_, corner, supply, specification.common_mode, current, folders)
+        factor, _ = bank_factor(sizes_, corner, reference, one.tail_vds, folders)
         current = ideal * factor
-    return current, cell(sizes_, corner, supply, specification.common_mode, current, folder), factor
+    return current, cell(sizes_, corner, supply, specification.common_mode, current, folders), factor
 
 
 def integrate(density, band):
@@ -390,12 +325,12 @@ def sigma_current(size, gm_id, corner):
     return math.sqrt((gm_id * coefficients.avt) ** 2 + coefficients.abeta ** 2) / math.sqrt(area)
 
 
-def gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder):
+def gain_sigma(sizes_, specification, corner, ota1, ota2, references, folders):
     """Relative sigma of the gain from the bank and the cells' output mirrors."""
     topology = specification.topology
     bank = sizes_["bank"]
     terms = []
-    unit_model = device(bank["unit"]["device"], corner, folder)
+    unit_model = model(bank["unit"], corner, folders)
     for current, count in ((references[0], topology["iin1_reference_units"]), (references[1], topology["iin2_reference_units"]),
                            (ota1.tail / topology["ota1_tail_units"], topology["ota1_tail_units"] * topology["ota1_cells"]),
                            (ota2.tail / topology["ota2_tail_units"], topology["ota2_tail_units"] * topology["ota2_cells"])):
@@ -407,16 +342,16 @@ def gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder):
         mirror = 0.0
         for name, weight in (("pmos_load", 2), ("nmos_mirror", 1)):
             size = sizes_["ota"][name]
-            model = device(size["device"], corner, folder)
-            vgs = model.vgs_for(size["l"], one.branch / size["w"], MIRROR_VDS, 0.0)
-            at = model.point(size["l"], vgs, MIRROR_VDS, 0.0)
+            reader = model(size, corner, folders)
+            vgs = reader.vgs_for(size["l"], one.branch / size["w"], MIRROR_VDS, 0.0)
+            at = reader.point(size["l"], vgs, MIRROR_VDS, 0.0)
             # each mirror ratio holds two devices, and the output takes half of each ratio's error
             mirror += weight * 2 * sigma_current(size, at["gm"] / at["id"], corner) ** 2 / 4
         terms.append(mirror / count)
     return math.sqrt(sum(terms))
 
 
-def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT), mismatch=True):
+def predict(sizes_, specification, corner, supply=None, folders=TABLES, mismatch=True):
     """Every predicted figure of the VGA at one corner."""
     supply = specification.supply if supply is None else supply
     topology = specification.topology
@@ -424,13 +359,13 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
     tail_width = sizes_["bank"]["ota1_tail_unit"]["w"]
     iin2 = specification.i2 / 4
     ota2_tail, ota2, ota2_factor = tail_current(sizes_, specification, corner, supply, iin2, topology["iin2_reference_units"],
-                                   topology["ota2_tail_units"], sizes_["bank"]["unit"]["w"], folder)
+                                   topology["ota2_tail_units"], sizes_["bank"]["unit"]["w"], folders)
     tails, cells, errors, sigma, terms = {}, {}, {}, {}, {}
     gains = {}
     for ratio in specification.ratios:
         iin1 = ratio * iin2
         tail, ota1, ota1_factor = tail_current(sizes_, specification, corner, supply, iin1,
-                                               topology["iin1_reference_units"], topology["ota1_tail_units"], tail_width, folder)
+                                               topology["iin1_reference_units"], topology["ota1_tail_units"], tail_width, folders)
         tails[ratio], cells[ratio] = tail, ota1
         conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
         gains[ratio] = cells1 * ota1.gm / (cells2 * ota2.gm + conductance)
@@ -443,7 +378,7 @@ def predict(sizes_, specification, corner, supply=None, folder=str(tables.OUTPUT
         }
         if mismatch:
             references = (iin1 / topology["iin1_reference_units"], iin2 / topology["iin2_reference_units"])
-            sigma[ratio] = 20 / math.log(10) * gain_sigma(sizes_, specification, corner, ota1, ota2, references, folder)
+            sigma[ratio] = 20 / math.log(10) * gain_sigma(sizes_, specification, corner, ota1, ota2, references, folders)
     top, bottom = max(specification.ratios), min(specification.ratios)
     range_db = 20 * math.log10(gains[top] / gains[bottom])
 
@@ -468,9 +403,9 @@ def least_vds(result):
     return min(one.tail_vds for one in result.cells.values()), min(one.pair_vds for one in result.cells.values())
 
 
-def headroom(sizes_, specification, point, folder=str(tables.OUTPUT)):
+def headroom(sizes_, specification, point, folders=TABLES):
     """Least tail and pair VDS at one corner or crossing, with UT."""
-    result = predict(sizes_, specification, point["table"], point["supply"], folder, mismatch=False)
+    result = predict(sizes_, specification, point["table"], point["supply"], folders, mismatch=False)
     return (*least_vds(result), ekv.thermal_voltage(point["temp"]))
 
 
@@ -560,12 +495,32 @@ def predict_job(job):
     return predict(*job)
 
 
+def headroom_job(job):
+    """The least tail and pair VDS at one point, or the headroom miss that stopped the prediction."""
+    try:
+        return least_vds(predict(*job))
+    except HeadroomError as error:
+        return error
+
+
 def ignore_interrupt():
-    # Ctrl-C reaches every process of the group, and only the parent reports it.
+    # Ctrl-C reaches every process of the group, and only the parent reports it. A worker is
+    # forked with SIGINT blocked, so it ignores it before it can take one.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
 
 
-def run(specification, folder=str(tables.OUTPUT), workers=None):
+def worker_pool(workers):
+    """Workers that ignore Ctrl-C. SIGINT is held back in the parent while they are forked, and
+    reaches it afterwards."""
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        return multiprocessing.get_context("fork").Pool(workers, initializer=ignore_interrupt)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+
+
+def run(specification, folders=TABLES, workers=None):
     corners = list(specification.corners)
     points = [{"name": name, "table": name, "supply": specification.corners[name]["supply"],
                "temp": specification.corners[name]["temp"]} for name in corners]
@@ -574,16 +529,16 @@ def run(specification, folder=str(tables.OUTPUT), workers=None):
     workers = workers or min(len(points), os.cpu_count() or 1)
 
     # Leaving the block terminates the workers, also on an interrupt.
-    with multiprocessing.get_context("fork").Pool(workers, initializer=ignore_interrupt) as pool:
+    with worker_pool(workers) as pool:
         def each_corner(sizes_, mismatch):
-            jobs = [(sizes_, specification, corner, None, folder, mismatch) for corner in corners]
+            jobs = [(sizes_, specification, corner, None, folders, mismatch) for corner in corners]
             return dict(zip(corners, pool.map(predict_job, jobs)))
 
         # widths at a first split, then again at the split the operating point gives
         split = 1 / 3
         top = max(specification.ratios)
         for _ in range(2):
-            chosen = size_groups(specification, split, corners, folder)
+            chosen = size_groups(specification, split, corners, folders)
             draft = assemble(specification, chosen, {key: chosen["unit"][key] for key in sizes.SIZE_KEYS})
             split = max(result.cells[top].branch / result.tails[top] for result in each_corner(draft, False).values())
 
@@ -598,13 +553,17 @@ def run(specification, folder=str(tables.OUTPUT), workers=None):
         final = assemble(specification, chosen, trimmed_unit(unit, trim))
 
         predicted = each_corner(final, True)
-        jobs = [(final, specification, point["table"], point["supply"], folder, False) for point in points]
-        at_points = list(pool.map(predict_job, jobs))
+        jobs = [(final, specification, point["table"], point["supply"], folders, False) for point in points]
+        at_points = list(pool.map(headroom_job, jobs))
 
     room, misses = {}, []
     for point, result in zip(points, at_points):
-        tail_vds, pair_vds = least_vds(result)
         ut = ekv.thermal_voltage(point["temp"])
+        if isinstance(result, HeadroomError):
+            room[point["name"]] = (math.nan, math.nan, ut)
+            misses.append(f"{point['name']}: {result}")
+            continue
+        tail_vds, pair_vds = result
         room[point["name"]] = (tail_vds, pair_vds, ut)
         misses += headroom_misses(point["name"], tail_vds, pair_vds, ut)
 
@@ -691,22 +650,21 @@ def within(predicted, simulated, tolerance=TOLERANCE):
     return abs(predicted / simulated - 1) <= tolerance
 
 
-def check_tables(specification, folder=str(tables.OUTPUT)):
+def check_tables(specification, folders=TABLES):
     """Every table that the corners and crossing points read, and every group's length in its sweep,
     before the work, naming the field of the specification file."""
-    devices = sorted({group.device for group in specification.groups.values()})
     points = [(f"corners.{name}", name) for name in specification.corners]
     points += [(point["field"], crossing_table(point)) for point in specification.crossings]
     for field, corner in points:
-        for name in devices:
-            path = tables.table_path(name, corner, folder)
-            if not path.is_file():
-                raise spec.SpecError(f"{specification.path}: {field}: no table {path} for {name} at {corner}")
-    for name, group in specification.groups.items():
-        swept = tables.LENGTHS[group.device]
-        if not any(abs(group.length - length) < 1e-6 for length in swept):
-            raise spec.SpecError(f"{specification.path}: groups.{name}.l: {group.device} is not swept at "
-                                 f"{group.length:g} um (swept at {', '.join(f'{length:g}' for length in swept)} um)")
+        for name, group in specification.groups.items():
+            try:
+                tables.find(group.device, corner, group.finger, folders)
+            except tables.TableError as error:
+                raise spec.SpecError(f"{specification.path}: {field}: groups.{name}.finger: {error}") from None
+            try:
+                device(group.device, corner, group.finger, folders).length_weights(group.length)
+            except tables.TableError as error:
+                raise spec.SpecError(f"{specification.path}: groups.{name}.l: {error}") from None
 
 
 def check_outputs(spec_path, sizes_path, netlist_path):
@@ -720,12 +678,12 @@ def check_outputs(spec_path, sizes_path, netlist_path):
         netlist.check_output(path)
 
 
-def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folder=str(tables.OUTPUT)):
+def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folders=TABLES):
     """Sizes the VGA and writes the sizes file and its netlist together, or nothing when a row misses."""
     specification = spec.load(spec_path)
-    check_tables(specification, folder)
+    check_tables(specification, folders)
     check_outputs(spec_path, sizes_path, netlist_path)
-    result = run(specification, folder)
+    result = run(specification, folders)
     if result.misses:
         return result
 

@@ -1,4 +1,5 @@
-"""Loads a sizes file and refuses a device that the kit's models do not cover, or a key that nothing reads.
+"""Loads a sizes file and refuses a device that the kit's models or the device tables do not
+cover, or a key that nothing reads.
 
 A sizes file names each transistor group by kit device, total width, length and finger
 count. The model bins are checked per finger, as ngspice bins them under ngbehavior=hsa.
@@ -165,5 +166,28 @@ def read_yaml(path, kind, error=SizesError):
         raise error(f"{prefix}: not readable as YAML ({reason})") from failure
 
 
-def load(path):
-    return check(read_yaml(path, "sizes file"), str(path))
+def check_tables(sizes, source, folders=None):
+    """Every finger width of the file has a table at every swept corner, naming the widths there are."""
+    from . import tables  # imported here, because the tables module checks sizes with this one
+
+    folders = (tables.OUTPUT, tables.EXTRA) if folders is None else folders
+    held = tables.catalogue(folders)
+    seen = set()
+    for group, names in GROUPS.items():
+        for name in names:
+            size = sizes[group][name]
+            key = (size["device"], round(size["w"] / size["nf"], 6))
+            if key in seen:
+                continue
+            seen.add(key)
+            for corner in tables.swept_corners():
+                try:
+                    tables.find(key[0], corner, key[1], folders, held)
+                except tables.TableError as error:
+                    raise SizesError(f"{source}: {group}.{name}: {error}") from None
+
+
+def load(path, folders=None):
+    sizes = check(read_yaml(path, "sizes file"), str(path))
+    check_tables(sizes, str(path), folders)
+    return sizes

@@ -1,9 +1,10 @@
 * {{ device }} at {{ corner.name }}: drain current, small-signal parameters and drain noise against VGS
 * Rendered by `tubrel tables` from templates/tables/sweep.sp.j2.
 {# Each length is its own instance on shared gate, drain and body sources, with a 0 V
-   ammeter in its drain. A 1 ohm CCVS on each ammeter turns the drain noise current into
-   a voltage, because .noise only reports node voltages. A pfet is swept with negative
-   voltages, and the table keeps magnitudes. #}
+   ammeter in its drain. The 1 ohm CCVS on the ammeters are stacked in series, so one
+   .noise run sees every drain noise current at the top of the stack, and its per-device
+   summary gives each instance's own share. A pfet is swept with negative voltages, and
+   the table keeps magnitudes. #}
 .lib {{ library }} {{ corner.process }}
 .temp {{ corner.temp }}
 
@@ -13,7 +14,7 @@ vb b 0 dc 0
 {% for length in lengths %}
 vm{{ loop.index }} d d{{ loop.index }} 0
 x{{ loop.index }} d{{ loop.index }} g 0 b sky130_fd_pr__{{ device }} w={{ finger }} l={{ length }} nf=1
-h{{ loop.index }} o{{ loop.index }} 0 vm{{ loop.index }} 1
+h{{ loop.index }} o{{ loop.index }} {{ 0 if loop.first else 'o' ~ (loop.index - 1) }} vm{{ loop.index }} 1
 {% endfor %}
 
 .control
@@ -32,15 +33,10 @@ wrdata {{ bias.file }}{% for length in lengths %}{% set k = loop.index %} i(vm{{
 destroy all
 foreach gate {{ gate.points }}
   alter vg dc = $gate
-{% for length in lengths %}
-  noise v(o{{ loop.index }}) vg dec 1 100 10k
-  let density = noise1.onoise_spectrum
-  let at100 = density[0]
-  let at1k = density[1]
-  let at10k = density[2]
-  echo noise {{ bias.index }} {{ loop.index }} $gate $&at100 $&at1k $&at10k
+  noise v(o{{ lengths | length }}) vg dec 1 100 10k 1
+  echo noise {{ bias.index }} $gate{% for length in lengths %} $&noise1.onoise.m.x{{ loop.index }}.msky130_fd_pr__{{ device }}{% endfor %}
+
   destroy all
-{% endfor %}
 end
 {% endfor %}
 .endc

@@ -18,9 +18,10 @@ length and finger width, and its target inversion coefficient.
 Each group is sized at its greatest current, which for the OTA devices is a branch of an
 OTA1 cell at I1/I2 = 10. The width follows from the target inversion coefficient IC as
 W = I·L/(IC·IS□), with IS□ the specific current per square that use case 1 extracts from the
-table (see `doc/gmid.md`). We take IS□ at every binding corner and keep the widest result, so
-that no corner puts the group above its target, and round to whole fingers of the group's
-finger width. Three groups follow rules instead:
+table (see gm/ID of the VGA devices, section Slope factor and specific current). We take IS□
+at every binding corner and keep the widest result, so that no corner puts the group above its
+target, and round to the nearest whole finger of the group's finger width. Three groups follow
+rules instead:
 
 | Group | Rule |
 |---|---|
@@ -31,18 +32,43 @@ finger width. Three groups follow rules instead:
 The branch current depends on how the tail splits between the two pairs and the bump, so the
 tool sizes once at a third of the tail, solves the cells, and sizes again at the split it finds.
 
+Each group's device is read from the table of its own finger width. The degeneration diodes
+and the bump devices come from the 40 µm table of nfet_01v8_lvt, and OTA1's tail fingers of
+10.13 µm from the 10 µm table, because a table answers for fingers within 5 % of its width in
+the same model bin. A group can take any length inside one model bin, since the tool
+interpolates in ln L only between two swept lengths of that bin. The VDS and VSB grids cover
+every bias of the VGA (the lvt nfet runs from 10 mV to 1.2 V of VDS and up to 0.8 V of VSB,
+which covers the lower bump device at 20 to 25 mV), and the tool never reads past the sweep. A
+pair whose VDS falls under the least VDS of its table (50 mV for the native device) is reported
+as a headroom miss, in the same way as a VDS under 4 UT.
+
 The targets in `design/vga.yaml` are the inversion coefficients of the hand sizes that passed
-sign-off, to two digits, so the first run of `tubrel size` gives the same devices. The only
-change is OTA1's tail unit, which the gain law puts at 40.56 µm instead of the hand-set
-40.6 µm (a 0.1 % step, or 0.009 dB).
+sign-off, to two digits. With the present tables, `tubrel size` gives the hand sizes in every
+group but two. The PMOS loads take 41 fingers instead of 40, because the pfet's IS□ at ff_0c
+and the branch current call for 412 µm (see the example below). The gain law puts OTA1's tail unit at 40.52 µm instead
+of the hand-set 40.6 µm (a 0.2 % step, or 0.017 dB), which is +1.33 % on the bank unit. The
+gate area comes to 54,983 µm².
 
 ### Worked example: the PMOS loads
 
 The noise row sets I2 = 0.35 µA, so at I1/I2 = 10 each OTA1 cell has a tail of
-0.875 µA · 4/3 = 1.167 µA. The operating point puts 32.3 % of it in each pair branch, so the
-loads carry 377 nA. Their target is IC = 0.04 at L = 3.5 µm. IS□ from the pfet tables ranges
-from 83.3 nA (ff_0c) to 145 nA (ss_50c), so ff_0c needs the widest device:
-W = 377 nA · 3.5 µm/(0.04 · 83.3 nA) = 396 µm, which is 40 fingers of 10 µm (400 µm).
+0.875 µA · 4/3 = 1.167 µA. The operating point puts 32.6 % of it in each pair branch, so the
+loads carry 380.4 nA. Their target is IC = 0.04 at L = 3.5 µm. IS□ from the 10 µm pfet tables
+at VDS = 0.2 V and VSB = 0 is:
+
+| Corner | IS□ |
+|---|---|
+| tt_0c | 92.4 nA |
+| tt_50c | 129.9 nA |
+| ss_0c | 105.1 nA |
+| ss_50c | 145.5 nA |
+| ff_0c | 80.8 nA |
+| ff_50c | 115.1 nA |
+
+The widest device is needed at ff_0c, W = 380.4 nA · 3.5 µm/(0.04 · 80.8 nA) = 412 µm, which
+rounds to 41 fingers of 10 µm (410 µm). Note that rounding down leaves the loads at IC = 0.0402
+at ff_0c, just over the target.
+
 The loads' shot noise does not depend on their size, but their flicker noise does, and the
 large gate area keeps it below the shot noise in the band.
 
@@ -67,72 +93,76 @@ pair and the degeneration diode pass the fractions gd/(gp + gbp + gd) and
 (gp + gbp)/(gp + gbp + gd), because each divides the other's current at the source node.
 The bump and the tail only move the cell in common mode and pass nothing.
 
-The diode nodes of OTA2's mirrors sit at 79 kHz (PMOS) and 108 kHz (NMOS) at tt_0c, close
-to the 55 kHz output pole. The loop then peaks slightly, which is why the single-pole estimate
+The diode nodes of OTA2's mirrors sit at 78 kHz (PMOS) and 109 kHz (NMOS) at tt_0c, close
+to the 56 kHz output pole. The loop then peaks slightly, which is why the single-pole estimate
 Gm2/(2π·C) is about half the simulated bandwidth. The plan asks for the PMOS node to stay five
 times above the output pole, and the large PMOS loads hold only 1.4 times. The bandwidth row is
 met with the peaking included, and `tubrel size` does not check that ratio yet.
 
 ## Predictions against simulation
 
-The predictions come from `tubrel size design/vga.yaml`, and the simulated figures from
-`signoff sim signoff/vga.toml BENCH --schematic`, both on the sizes and netlist that
-`tubrel size` wrote at commit e97b95d. The later commits leave them unchanged.
-`tests/test_size.py` repeats this comparison on every CI run and requires noise and
-bandwidth within 25 %.
+The predictions come from `tubrel size design/vga.yaml` with the present tables. The
+simulated figures come from the `signoff sim signoff/vga.toml BENCH --corner CORNER
+--schematic` runs that `tests/test_size.py` makes on the sizes and netlist that `make sizes`
+wrote (41-finger loads, 40.52 µm tail unit). The supply current at tt_0c comes from a separate
+run of the `supply` bench on the same netlist. `tests/test_size.py` repeats this comparison on
+every CI run and requires noise and bandwidth within 25 %.
 
 | Corner | Noise predicted | Noise simulated | Error | Bandwidth predicted | Bandwidth simulated | Error |
 |---|---|---|---|---|---|---|
-| tt_0c | 10.70 µV | 10.50 µV | +1.9 % | 96.6 kHz | 103.9 kHz | -7.0 % |
-| ss_0c | 10.86 µV | 10.70 µV | +1.5 % | 95.1 kHz | 102.4 kHz | -7.1 % |
-| ff_50c | 12.48 µV | 12.40 µV | +0.6 % | 87.3 kHz | 93.9 kHz | -7.1 % |
+| tt_0c | 10.73 µV | 10.50 µV | +2.1 % | 96.8 kHz | 103.4 kHz | -6.4 % |
+| ss_0c | 10.87 µV | 10.71 µV | +1.5 % | 95.4 kHz | 102.0 kHz | -6.4 % |
+| ff_50c | 12.52 µV | 12.41 µV | +0.9 % | 87.1 kHz | 93.6 kHz | -7.0 % |
 
-The single-pole bandwidth at tt_0c is 55.5 kHz, 47 % below the simulation.
+The single-pole bandwidth at tt_0c is 55.8 kHz, 46 % below the simulation.
 
 | Figure at tt_0c | Predicted | Simulated |
 |---|---|---|
-| gain error at I1/I2 = 1, 3.16, 10 | +0.45, +0.07, -0.46 dB | +0.48, +0.08, -0.47 dB |
-| gain range | 24.93 dB | 24.83 dB |
-| supply current | 7.49 µA | 7.54 µA |
-| gain sigma at I1/I2 = 10 (40 samples) | 0.114 dB | 0.087 dB |
-| tail and pair VDS at ss_0c, I1/I2 = 10 | 202 and 224 mV | 204 and 224 mV (the `headroom` bench) |
+| gain error at I1/I2 = 1, 3.16, 10 | +0.46, +0.06, -0.47 dB | +0.47, +0.07, -0.48 dB |
+| gain range | 24.90 dB | 24.83 dB |
+| supply current | 7.50 µA | 7.53 µA |
+| supply current at ss_0c | 7.44 µA | 7.45 µA |
+| gain sigma at I1/I2 = 10 (40 samples) | 0.114 dB | 0.087 dB (the `mismatch` bench) |
+| tail and pair VDS at ss_0c, I1/I2 = 10 | 203 and 225 mV | 204 and 225 mV (the `headroom` bench) |
 
 The predicted gain spread is about 30 % above the schematic Monte Carlo at tt_0c. We have not
-traced the difference. Over the corners the tool predicts a worst gain error of +0.72 and
--0.70 dB over 40 samples, against +0.74 and -0.72 dB from the `mismatch` bench on the
-extracted layout in CI's sign-off run at commit e97b95d (`doc/results.md`).
+traced the difference. At tt_0c the tool predicts a worst gain error of +0.72 and -0.71 dB over
+40 samples, and the schematic `mismatch` bench reads +0.62 and -0.70 dB. Over the corners the
+prediction is also +0.72 and -0.71 dB. The `mismatch` bench on the extracted layout of the
+present sizes reads +0.77 dB (ff_0c) and -0.69 dB (ff_50c) over the corners, in the sign-off
+of the tables-per-finger sizes (VGA results, section Sign-off after `tubrel size`). With the
+40-finger loads of commit e97b95d it read +0.74 and -0.72 dB.
 
 The gain error splits into four terms, which `tubrel size` prints for every corner. At tt_0c:
 
 | Term | I1/I2 = 1 | I1/I2 = 10 |
 |---|---|---|
-| the cells' gm/ID falling with current | +0.196 dB | -0.371 dB |
-| Go of the four cells against Gm2 | -0.012 dB | -0.066 dB |
-| OTA1's and OTA2's tail VDS against their diodes' | +0.146 dB | -0.139 dB |
-| the OTA1 tail trim | +0.121 dB | +0.121 dB |
-| mismatch, 2.16 sigma | ±0.257 dB | ±0.247 dB |
+| the cells' gm/ID falling with current | +0.218 dB | -0.377 dB |
+| Go of the four cells against Gm2 | -0.012 dB | -0.065 dB |
+| OTA1's and OTA2's tail VDS against their diodes' | +0.145 dB | -0.139 dB |
+| the OTA1 tail trim | +0.112 dB | +0.112 dB |
+| mismatch, 2.16 sigma | ±0.255 dB | ±0.246 dB |
 
-Of the 0.91 dB of tilt between the two ratios, the cells give 0.62 dB (gm/ID and Go) and the
-bank's VDS difference 0.29 dB. We checked the tail VDS term with a second simulation, in which
-every tail of the bank is an ideal current-controlled copy of its reference. With the `gain`
-bench at tt_0c (run through `python3 -m tubrel.crossings` on the same netlist), the real bank
-reads +0.48 and -0.47 dB at I1/I2 = 1 and 10 and the ideal one +0.34 and -0.35 dB. The
-difference of +0.14 and -0.12 dB stands against the predicted +0.146 and -0.139 dB.
-`tests/test_size.py` repeats this check.
+Of the 0.93 dB of tilt between the two ratios, the cells give 0.65 dB (gm/ID and Go) and the
+bank's VDS difference 0.28 dB. We checked the tail VDS term with a second simulation, in which
+every tail of the bank is an ideal current-controlled copy of its reference, scaled by the trim
+(4/3 · 40.52/40 for OTA1). With the `gain` bench at tt_0c (run through
+`python3 -m tubrel.crossings` on the same netlist), the real bank reads +0.47 and -0.48 dB at
+I1/I2 = 1 and 10 and the ideal one +0.33 and -0.35 dB. The difference of +0.14 and -0.12 dB
+stands against the predicted +0.145 and -0.139 dB. `tests/test_size.py` repeats this check.
 
 ## Headroom
 
 | Point | Tail VDS | Pair VDS | 4 UT |
 |---|---|---|---|
-| ss_0c | 202 mV | 224 mV | 94 mV |
-| sf_0c | 306 mV | 100 mV | 94 mV |
-| fs_0c | 181 mV | 468 mV | 94 mV |
-| ss_0c at 1.08 V | 196 mV | 111 mV | 94 mV |
+| ss_0c | 203 mV | 225 mV | 94 mV |
+| sf_0c | 306 mV | 101 mV | 94 mV |
+| fs_0c | 182 mV | 469 mV | 94 mV |
+| ss_0c at 1.08 V | 197 mV | 112 mV | 94 mV |
 
 The pair is tightest at sf_0c and the tail at fs_0c. The sf and fs points use tables swept at
-the kit's sf and fs sections. The
-tool does not check sf_0c at 1.08 V, which is not a point of the `crossings` bench and stays
-open under `tubrel:corners:crossings`.
+the kit's sf and fs sections. The tool does not check sf_0c at 1.08 V, which is not a point of
+the `crossings` bench and stays open under `tubrel:corners:crossings`.
 
 ## Power floor
 
@@ -140,7 +170,7 @@ The thesis's floor for a class-A stage (Circuits and Systems for Intelligent Hea
 section 6.2.1) is P = 8kT·f·SNR·(Vdd/Vpp). With kT at 300 K, f the bandwidth row's 20 kHz,
 the THD row's 150 mVpp (53.0 mVrms) over the 20 µVrms noise limit (an SNR of 7.03·10⁶, or
 68.5 dB) and Vdd/Vpp = 1.2/0.15 = 8, the floor is 37.3 nW, or 31.1 nA from 1.2 V. The
-chosen design draws 7.71 µA at ff_50c by the prediction, 248 times the floor. Most of that
+chosen design draws 7.70 µA at ff_50c by the prediction, 248 times the floor. Most of that
 goes into OTA1's three cells at maximum gain. Each cell draws its branch currents twice, once
 in the PMOS diodes and once in their copies, and its bump takes about a third of the tail.
 
