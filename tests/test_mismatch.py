@@ -64,6 +64,12 @@ def test_a_header_without_a_seed_line_gets_one():
     assert text.count(".option seed") == 1
 
 
+def test_a_switch_on_the_last_line_keeps_its_line_end_and_the_seed():
+    # the switch's line end once went with the 0, which joined the seed to it and lost it
+    text = mismatch.with_mismatch(".lib models.spice tt\n.param MC_MM_SWITCH=0\n", 11)
+    assert text.splitlines() == [".lib models.spice tt", ".param MC_MM_SWITCH=1", ".option seed=11"]
+
+
 def test_a_tie_in_worst_keeps_the_earlier_sample():
     assert mismatch.worst([0.8, -0.8]) == 0.8
     assert mismatch.worst([-0.8, 0.8]) == -0.8

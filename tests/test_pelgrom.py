@@ -1,6 +1,7 @@
 import math
 import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -87,6 +88,7 @@ def spread_ratio(name, width, length, vgs, folder, seed=11):
 ])
 def test_monte_carlo_spread_matches_the_coefficients(tmp_path, name, width, length, vgs):
     ratio, gm_id = spread_ratio(name, width, length, vgs, tmp_path / name)
+    print(f"{name}: measured over predicted spread {ratio:.3f}, gm/ID {gm_id:.1f} /V")
     assert gm_id > 10, f"gm/ID = {gm_id:.1f}, so the devices are not in weak or moderate inversion"
     assert 0.7 < ratio < 1.4, f"measured over predicted spread of ln(ID) is {ratio:.2f}"
 
@@ -130,3 +132,11 @@ def test_a_mobility_mismatch_term_gives_abeta(tmp_path):
     coefficients = kit.pelgrom("nfet_01v8_lvt", 1, 10, root=root)
     assert coefficients.avt == pytest.approx(5.456e-3)
     assert coefficients.abeta == pytest.approx(0.02)
+
+
+def test_one_seed_draws_the_same_devices_twice(tmp_path):
+    deck = spread_deck("nfet_01v8_lvt", 10, 1, 0.45, 11)
+    with ThreadPoolExecutor(2) as pool:
+        texts = list(pool.map(lambda run: spice.run(deck, tmp_path / run), ("first", "second")))
+    names = [f"id{i}" for i in range(1, COPIES + 1)]
+    assert spice.figures(texts[0], names) == spice.figures(texts[1], names)

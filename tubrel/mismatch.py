@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import spice
 
-SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.M | re.I)
+SWITCH = re.compile(r"^(\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*)0[ \t]*$", re.M | re.I)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\d+", re.M | re.I)
 
 
