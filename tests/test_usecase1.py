@@ -144,7 +144,7 @@ def test_a_refused_point_counts_as_a_miss_in_the_summary():
 def test_a_garbled_batch_sweep_fails(tmp_path):
     path = tmp_path / "points.txt"
     path.write_text("-0.06 1e-9 3e-8 2e-9\n0.06 2e-9 6e-8 4e-9\n")
-    with pytest.raises(acceptance.AcceptanceError, match="expected rows of gate voltage, then ID and gm of 2 devices"):
+    with pytest.raises(acceptance.AcceptanceError, match=r"expected rows of 5 columns \(gate voltage, then ID and gm of each device\)"):
         acceptance.read_point(path, 5)
 
 

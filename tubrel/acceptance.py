@@ -102,14 +102,16 @@ def random_points(corner_names, count=RANDOM_COUNT, seed=RANDOM_SEED):
         lengths = tables.LENGTHS[device]
         length = math.exp(generator.uniform(math.log(lengths[0]), math.log(lengths[-1])))
         level = math.exp(generator.uniform(*numpy.log(RANDOM_LEVELS)))
-        fingers, least = int(generator.integers(1, 9)), 1
+        fingers = int(generator.integers(1, 9))
+        if finger <= kit.DEVICES[device].least_finger:
+            fingers = 1
         points.append(Point(
             device=device,
             corner=corner_names[int(generator.integers(len(corner_names)))],
             length=min(max(round(length, 2), lengths[0]), lengths[-1]),
             vds=round(generator.uniform(*RANDOM_VDS), 3),
             vsb=round(generator.uniform(0, RANDOM_VSB[device]), 3),
-            fingers=least if finger <= kit.DEVICES[device].least_finger else fingers,
+            fingers=fingers,
             level=float(f"{level:.3g}"),
             finger=finger,
         ))
@@ -176,7 +178,7 @@ def read_point(path, columns=3):
     except ValueError as error:
         raise AcceptanceError(f"{path}: a line is not numeric") from error
     if values.ndim != 2 or values.shape[1] != columns or len(values) < 2:
-        raise AcceptanceError(f"{path}: expected rows of gate voltage, then ID and gm of {(columns - 1) // 2} devices")
+        raise AcceptanceError(f"{path}: expected rows of {columns} columns (gate voltage, then ID and gm of each device)")
     return values
 
 

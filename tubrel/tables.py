@@ -87,7 +87,7 @@ CROSSINGS = {
     for process in ("sf", "fs") for temp in (0, 50)
 }
 # one line a gate voltage: the bias, the gate voltage, then 100 Hz, 1 kHz and 10 kHz of each length
-NOISE = re.compile(r"^noise (\d+) (\S+) ((?:\S+ ?)+?)\s*$", re.M)
+NOISE = re.compile(r"^noise (\d+) (\S+) (.*?)\s*$", re.M)
 NAME = re.compile(r"(?P<stem>\w+?)_w(?P<finger>\d+(?:p\d+)?)\.csv\.xz")
 SUFFIX = ".csv.xz"
 
@@ -145,6 +145,15 @@ def answers(device, table_finger, finger):
     return abs(finger / table_finger - 1) <= FINGER_SPAN + 1e-9 and same_width_bin(device, finger, table_finger)
 
 
+def parse_name(name):
+    """The device, corner and finger width that a table's file name gives, or None."""
+    match = NAME.fullmatch(name)
+    device = next((device for device in LENGTHS if name.startswith(f"{device}_")), None)
+    if match is None or device is None:
+        return None
+    return device, match["stem"][len(device) + 1:], float(match["finger"].replace("p", "."))
+
+
 def catalogue(folders):
     """Every table file in the folders by device and corner, each a mapping of finger width to
     file, the first folder winning."""
@@ -153,12 +162,10 @@ def catalogue(folders):
         if not Path(folder).is_dir():
             continue
         for name in sorted(os.listdir(folder)):
-            match = NAME.fullmatch(name)
-            device = next((device for device in LENGTHS if name.startswith(f"{device}_")), None)
-            if match and device:
-                corner = match["stem"][len(device) + 1:]
-                widths = found.setdefault((device, corner), {})
-                widths.setdefault(float(match["finger"].replace("p", ".")), Path(folder) / name)
+            parsed = parse_name(name)
+            if parsed:
+                device, corner, finger = parsed
+                found.setdefault((device, corner), {}).setdefault(finger, Path(folder) / name)
     return found
 
 
@@ -367,12 +374,10 @@ def parse_header(path, lines):
 
 def check_name(path, header):
     """A file named as `tubrel tables` names its tables must hold that device, corner and finger width."""
-    match = NAME.fullmatch(path.name)
-    device = next((name for name in LENGTHS if path.name.startswith(f"{name}_")), None)
-    if device is None or match is None:
+    parsed = parse_name(path.name)
+    if parsed is None:
         return
-    corner = match["stem"][len(device) + 1:]
-    finger = float(match["finger"].replace("p", "."))
+    device, corner, finger = parsed
     if (header["device"], header["corner"]) != (device, corner) or not math.isclose(header["finger_um"], finger):
         raise TableError(f"{path}: header holds {header['device']} at {header['corner']} in {header['finger_um']:g} um "
                          f"fingers, but the file name says {device} at {corner} in {finger:g} um fingers")
@@ -448,7 +453,7 @@ def load(path):
     if len(found) != len(columns):
         raise TableError(f"{path}: a column name is repeated")
 
-    data = read_rows(path, lines, start, [re.fullmatch(r"\s*(\w+)\s*\[.*", column)[1] for column in columns], found)
+    data = read_rows(path, lines, start, sorted(found, key=lambda name: found[name][0]), found)
     for name in ("id", "gm", "gds", "gmb", "cgg", "sid_100hz", "sid_1khz", "sid_10khz"):
         if (data[name] <= 0).any():
             number = start + 1 + int((data[name] <= 0).to_numpy().argmax())
