@@ -651,8 +651,8 @@ def within(predicted, simulated, tolerance=TOLERANCE):
 
 
 def check_tables(specification, folders=TABLES):
-    """Every table that the corners and crossing points read, and every group's length in its sweep,
-    before the work, naming the field of the specification file."""
+    """A table for every group's finger width at every corner and crossing point, and a length
+    that those tables answer for, before the work, naming the field of the specification file."""
     points = [(f"corners.{name}", name) for name in specification.corners]
     points += [(point["field"], crossing_table(point)) for point in specification.crossings]
     for field, corner in points:

@@ -27,8 +27,9 @@ wiring), and measured 121,804 µm² for the area row. Its spec group timed out i
 command bench, because other jobs shared the machine's cores, and its faults group ran against
 tests not yet updated to the new tables, so neither group counts. The second run,
 `signoff run signoff/vga.toml --only spec` on the same tree, passed 19 of 19 rows and ended
-SIGNOFF PARTIAL, because `--only` leaves the other groups out. The planted faults have not been
-judged on these sizes yet. The CI run on a clean clone that follows will judge them.
+SIGNOFF PARTIAL, because `--only` leaves the other groups out. CI's `signoff run` on a clean
+clone of commit 3a664d5, which holds these sizes, then ended SIGNOFF PASS with 19 of 19 rows
+and 6 of 6 faults caught.
 
 The run before is CI's `signoff run signoff/vga.toml` on a clean clone of commit e97b95d, the
 first with generated sizes, which ended SIGNOFF PASS (19 of 19 rows, 6 of 6 faults). The table
@@ -159,8 +160,8 @@ the arm current is smallest and the fs section's PMOS threshold is lowest.
 
 **Input current.** The `input` bench reads the DC current into `inp` and `inn` at
 I1/I2 = 0.5 and 10. It is 0 nA at every corner, because no gate current is modelled, so the row
-catches any DC path to an input, such as the `vcp_short` fault (18.6 to 107 nA in the sign-off
-of the hand sizes).
+catches any DC path to an input, such as the `vcp_short` fault (18.6 to 107 nA in CI's sign-off
+of commit 3a664d5).
 
 ## Distortion
 
@@ -184,13 +185,12 @@ THD fell to 0.31 to 0.38 %. The smaller pair of the headroom mend raised it to 0
 in the sign-off of the hand sizes.
 What is left is still mostly second harmonic, from a source not traced yet.
 
-These planted faults fail the thd row on the extracted layout at all six corners. The figures
-are from the sign-off of the hand sizes, because the faults have not been judged on the
-tables-per-finger sizes yet.
+These planted faults fail the thd row on the extracted layout at all six corners, in CI's
+sign-off of commit 3a664d5.
 
 | Fault | THD (%) |
 |---|---|
-| `degeneration_short`, OTA1's degeneration diodes shorted | 3.11 to 4.67 (4.38 at tt_0c) |
+| `degeneration_short`, OTA1's degeneration diodes shorted | 3.16 to 4.58 |
 | `bump_device_wide`, one bump device of each cell twice as wide | 2.42 to 2.55 |
 
 ## Noise
