@@ -69,8 +69,9 @@ def test_an_unwritable_netlist_leaves_the_sizes_file(outputs, monkeypatch, capsy
     assert checksums(outputs) == before
 
 
-def test_a_failed_second_write_leaves_both_outputs(outputs, monkeypatch):
+def test_a_failed_second_write_leaves_both_outputs(outputs, monkeypatch, sized):
     # the netlist's folder passes the probe, then its write fails
+    monkeypatch.setattr(size, "run", lambda *arguments, **keywords: sized)
     before = checksums(outputs)
     real = Path.write_text
 

@@ -17,9 +17,11 @@ COMPARED = ("tt_0c", "ss_0c", "ff_50c")
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, sized):
     folder = tmp_path_factory.mktemp("size")
-    result = size.build(SPEC, folder / "vga.sizes.yaml", folder / "vga.spice")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(size, "run", lambda *arguments, **keywords: sized)
+        result = size.build(SPEC, folder / "vga.sizes.yaml", folder / "vga.spice")
     return result, folder
 
 
