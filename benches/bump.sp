@@ -11,6 +11,9 @@ iin2 vdd iin2 {i2/4}
 cload out 0 5p
 xdut vdd 0 inp inn vref out iin1 iin2 vga
 
+* KLU solves the extracted block about twice as fast as the default solver
+.option klu
+
 .control
 op
 let ota2_bump_ratio = (@m.xdut.xota4.xbump1_lo.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xota4.xbump2_lo.msky130_fd_pr__nfet_01v8_lvt[id]) / @m.xdut.xota4.xpair_p.msky130_fd_pr__nfet_03v3_nvt[id]

@@ -11,6 +11,9 @@ iin2 vdd iin2 {i2/4}
 cload out 0 5p
 xdut vdd 0 inp inn vref out iin1 iin2 vga
 
+* KLU solves the extracted block about twice as fast as the default solver
+.option klu
+
 .control
 
 * minimum gain

@@ -22,6 +22,7 @@ xdut vdd 0 inp inn vref out iin1 iin2 vga
 
 * Tight tolerances keep the solver's own error below -80 dBc.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15
+.option klu
 
 .control
 * whole periods after settling, at a fixed step; the post script takes the FFT

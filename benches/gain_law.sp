@@ -1,0 +1,39 @@
+* VGA gain law alone at I1/I2 = 1, 3.16 and 10, into 5 pF, for the mismatch samples
+.param i2=0.35u
+.csparam iref={i2/4}
+
+vdd vdd 0 {vdd}
+vref vref 0 0.55
+vinp inp 0 dc 0.55 ac 0.5
+vinn inn 0 dc 0.55 ac 0.5 180
+iin1 vdd iin1 {i2/4}
+iin2 vdd iin2 {i2/4}
+cload out 0 5p
+xdut vdd 0 inp inn vref out iin1 iin2 vga
+
+* KLU solves the extracted block about twice as fast as the default solver
+.option klu
+
+.control
+* the three gains of benches/gain.sp at 100 Hz, without its bandwidth sweeps
+alter iin1 dc = iref
+ac lin 3 90 110
+meas ac gain_r1 find vdb(out) at=100
+set gain_r1 = $&gain_r1
+
+alter iin1 dc = 3.16*iref
+ac lin 3 90 110
+meas ac gain_r3p16 find vdb(out) at=100
+set gain_r3p16 = $&gain_r3p16
+
+alter iin1 dc = 10*iref
+ac lin 3 90 110
+meas ac gain_r10 find vdb(out) at=100
+set gain_r10 = $&gain_r10
+
+let error_r1_db = $gain_r1
+let error_r3p16_db = $gain_r3p16 - 20*log10(3.16)
+let error_r10_db = $gain_r10 - 20
+print error_r1_db error_r3p16_db error_r10_db
+.endc
+.end
