@@ -245,6 +245,50 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        misses in ``KNOWN_MISSES``), ``tests/test_table_reading.py`` (refusals, bins and a
        point between two swept VDS against a direct run); figures in ``doc/gmid.md``. The
        review's own held-out draw was not rerun here.
+   * - T2
+     - The bandwidth falls with the gain setting, because OTA1's mirror poles follow I1, and
+       the specification reads it only at maximum gain.
+     - degrades the block in its audio band
+     - The ``gain`` bench finds the -3 dB point at I1/I2 = 0.5, 1, 3.16 and 10, and a row of
+       our own holds the least of them at 20 kHz. It reads 12.8 to 21.3 kHz after extraction
+       and misses at five corners, always at 0.5, so the row stays in ``signoff/pending``
+       until the sizing search raises OTA1's mirror poles.
+     - ``gain`` bench, row bandwidth_least (pending with its figure);
+       ``tests/test_measure.py`` (the least picked in either order, a missing or repeated
+       figure)
+   * - T3
+     - A cascode gate wired to an input passes every row, because vcn sits at the benches'
+       0.55 V input common mode.
+     - hides a wiring fault
+     - Rows of our own hold the gain law at I1/I2 = 1 and 10 and THD at 0 dB at input
+       common modes of 0.45 V and 0.65 V. The healthy block keeps 0.28 dB of margin after
+       extraction, and the fault reads +1.55 dB and 1.81 % at 0.45 V at tt_0c after
+       extraction.
+     - ``input_cm`` bench, rows input_cm_gain_error and input_cm_thd;
+       ``[[fault]] cascode_gate_on_input``, caught by spec:input_cm_gain_error
+   * - T4
+     - A 1 µs control step puts about 150 mV on the output with no signal, and the DC step
+       over mismatch is not bounded by the offset row.
+     - would block a row; a click on silicon
+     - The ``gain_step`` bench ramps I1/I2 from 1 to 10 in 1 ms and back and holds the
+       settling after each ramp at 500 µs and the departure with no input at 15 mV, both
+       nominal. After extraction they read at most 24.7 µs and 2.95 mV. The 1 µs step
+       (150.9 to 174.1 mV) is printed with no limit, and the ``dc_step`` bench gives the step
+       over 40 mismatch samples (8.13 mV sigma at tt_0c), with no row.
+     - ``gain_step`` bench, rows gain_step_settle and gain_step_glitch;
+       ``tests/test_step.py`` (a single-pole step against its hand-worked 1 dB time, on
+       synthetic records and through ngspice)
+   * - T5
+     - A ``tubrel size`` that writes only designs whose predictions pass would never run a
+       bench, so a model that reads low would never meet simulation.
+     - blocks use case 2
+     - ``tubrel size`` always writes its candidate into ``build/size/`` and runs every bench
+       that a row reads on it at the six corners, prints predicted against simulated figures
+       with their limits and margins, and exits non-zero only on a binding row or a miss of
+       the model. Only then does it replace the committed sizes and netlist.
+     - ``make sizes``; ``tests/test_simulate.py`` (margins just past each limit, the tightest
+       figure in either order, a garbled ``values.csv``, a failing run, and the supply figure
+       against a direct run of its deck)
    * - T6
      - One table per finger width would refuse the finger of OTA1's trimmed tail unit.
      - blocks ``tubrel size``

@@ -104,3 +104,11 @@ def test_defaults_follow_make(tmp_path, monkeypatch, capsys):
     (tmp_path / "build" / "cells" / "vga.spice").unlink()
     assert cli.main(["layout"]) == 1
     assert "build/cells/vga.spice: no such netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_size_refuses_a_worker_count_below_one(capsys, tmp_path, count):
+    error = refused(capsys, ["size", str(ROOT / "design" / "vga.yaml"), "--workers", count,
+                             "--sizes", str(tmp_path / "vga.sizes.yaml"), "--netlist", str(tmp_path / "vga.spice")])
+    assert error == f"tubrel: size: --workers {count} is not a positive count"
+    assert list(tmp_path.iterdir()) == []

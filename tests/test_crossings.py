@@ -101,14 +101,19 @@ def test_a_point_agrees_with_signoff_sim_at_the_same_corner_and_supply(tmp_path)
     netlist.build(ROOT / "design" / "vga.sizes.yaml", ROOT / "build" / "cells" / "vga.spice")
     result = subprocess.run(["signoff", "sim", "signoff/vga.toml", "gain", "--corner", "ss_0c", "--schematic",
                              "--at", "vdd=1.08"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    theirs = {name: float(value) for name, value in re.findall(r"\b(error_r10_db|range_db)=(-?[\d.]+)", result.stdout)}
-    assert len(theirs) == 2, result.stdout + result.stderr
+    theirs = {name: float(value) for name, value in
+              re.findall(r"\b(error_r10_db|range_db|bw_least_khz)=(-?[\d.]+)", result.stdout)}
+    assert len(theirs) == 3, result.stdout + result.stderr
 
     environment = {"SIGNOFF_NETLIST": str(ROOT / "build" / "cells" / "vga.spice"), "SIGNOFF_DIR": str(tmp_path)}
     ours = subprocess.run([sys.executable, "-m", "tubrel.crossings", "benches/gain.sp", "--point", "ss:0:1.08",
-                           "--worst", "error_r10_db", "--least", "range_db"],
+                           "--worst", "error_r10_db", "--least", "range_db", "--least", "bw_least_khz", "--post",
+                           f"{sys.executable} -m tubrel.measure pick least run.log --name bw_least_khz "
+                           "bw_r0p5_khz bw_r1_khz bw_r3p16_khz bw_khz"],
                           cwd=ROOT, env={**os.environ, **environment}, capture_output=True, text=True, timeout=300)
     assert ours.returncode == 0, ours.stderr
-    figures = spice.figures(ours.stdout, ["ss_0c_1v08_error_r10_db", "ss_0c_1v08_range_db"])
+    figures = spice.figures(ours.stdout, ["ss_0c_1v08_error_r10_db", "ss_0c_1v08_range_db", "ss_0c_1v08_bw_least_khz"])
     assert figures["ss_0c_1v08_error_r10_db"] == pytest.approx(theirs["error_r10_db"], abs=0.01)
     assert figures["ss_0c_1v08_range_db"] == pytest.approx(theirs["range_db"], abs=0.01)
+    # the post script's least bandwidth, against signoff's run of the gain bench's post
+    assert figures["ss_0c_1v08_bw_least_khz"] == pytest.approx(theirs["bw_least_khz"], rel=0.001)

@@ -285,3 +285,75 @@ def test_noise_agrees_with_narrower_noise_runs_added_by_hand(tmp_path):
         text = spice.run(head + control, tmp_path / f"band_{number}")
         power += spice.figures(text, ["band_v"])["band_v"] ** 2
     assert figures["vn_uvrms"] == pytest.approx(1e6 * math.sqrt(power), rel=0.03)
+
+
+# the least, greatest or worst of printed figures
+
+def test_pick_finds_the_least_greatest_and_worst_in_either_order():
+    values = [("a", 16.0), ("b", -36.8), ("c", 84.1)]
+    for order in (values, values[::-1]):
+        assert measure.pick(order, "least") == ("b", -36.8)
+        assert measure.pick(order, "greatest") == ("c", 84.1)
+        assert measure.pick(order, "worst") == ("c", 84.1)
+    assert measure.pick([("a", 0.6), ("b", -0.7)], "worst") == ("b", -0.7)
+    assert measure.pick([("b", -0.7), ("a", 0.6)], "worst") == ("b", -0.7)
+
+
+def test_a_tie_keeps_the_earlier_figure():
+    assert measure.pick([("a", -1.0), ("b", 1.0)], "worst") == ("a", -1.0)
+    assert measure.pick([("a", 2.0), ("b", 2.0)], "least") == ("a", 2.0)
+
+
+def test_pick_of_nothing_or_an_unknown_rule_fails():
+    with pytest.raises(measure.MeasureError, match=r"no figures"):
+        measure.pick([], "least")
+    with pytest.raises(measure.MeasureError, match=r"not least, greatest or worst"):
+        measure.pick([("a", 1.0)], "median")
+
+
+def test_the_pick_post_script_reads_the_log(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("bw_r0p5_khz = 1.98e+01\nbw_r1_khz = 3.6e+01\nbw_khz = 2.01e+01\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pick", "least", "run.log", "--name", "bw_least_khz", "bw_r1_khz", "bw_khz", "bw_r0p5_khz"]) == 0
+    assert capsys.readouterr().out == "bw_least_khz = 19.8\n"
+
+
+@pytest.mark.parametrize("log, message", [
+    ("bw_khz = 20\n", "no value printed for bw_r1_khz"),
+    ("bw_khz = 20\nbw_r1_khz = 3.6e+0x\n", "is not a number"),
+    ("bw_khz = 20\nbw_r1_khz = 36\nbw_khz = 21\n", "printed more than once"),
+    ("bw_khz = 20\nbw_r1_khz = nan\n", "not a finite number"),
+])
+def test_a_missing_garbled_or_repeated_figure_fails(tmp_path, monkeypatch, capsys, log, message):
+    (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pick", "least", "run.log", "--name", "bw_least_khz", "bw_r1_khz", "bw_khz"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_missing_log_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pick", "worst", "run.log", "--name", "error_worst_db", "error_r1_db"]) == 1
+    assert "run.log: no such file" in capsys.readouterr().err
+
+
+# THD of several records
+
+def test_the_worst_of_two_records_is_their_greater_thd_in_either_order(tmp_path, monkeypatch, capsys):
+    for name, third in (("thd_cm0p45.txt", 0.003), ("thd_cm0p65.txt", 0.01)):
+        write_record(tmp_path / name, *sine(third=third))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for order in (["thd_cm0p45.txt", "thd_cm0p65.txt"], ["thd_cm0p65.txt", "thd_cm0p45.txt"]):
+        assert measure.main(["thd", *order, "--frequency", "1000"]) == 0
+        printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+        assert float(printed["thd_cm0p45_pct"]) == pytest.approx(0.3, rel=0.02)
+        assert float(printed["thd_worst_pct"]) == pytest.approx(1.0, rel=0.02)
+
+
+def test_two_records_of_one_name_fail(tmp_path, monkeypatch, capsys):
+    (tmp_path / "a").mkdir()
+    write_record(tmp_path / "thd_x.txt", *sine(third=0.01))
+    write_record(tmp_path / "a" / "thd_x.txt", *sine(third=0.01))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["thd", "thd_x.txt", "a/thd_x.txt", "--frequency", "1000"]) == 1
+    assert "same figure name" in capsys.readouterr().err

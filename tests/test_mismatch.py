@@ -131,21 +131,19 @@ def test_one_sample_equals_the_kits_mismatch_corner(tmp_path):
     header.write_text(section("tt") + ".option seed=1\n.temp 27\n.param vdd=1.2\n")
     netlist = ROOT / "cells/vga.spice"
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "runs"))
-    result = subprocess.run([sys.executable, "-m", "tubrel.mismatch", str(ROOT / "benches/supply.sp"), "--samples", "2",
+    result = subprocess.run([sys.executable, "-m", "tubrel.mismatch", str(ROOT / "benches/supply.sp"), "--samples", "1",
                              "--figure", "idd_ua"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     ours = spice.figures(result.stdout, ["idd_worst_ua"])
 
     bench = (ROOT / "benches/supply.sp").read_text().split("\n", 1)[1]
-    values = []
-    for seed in (1, 2):
-        deck = f"* kit mismatch corner\n.lib {LIBRARY} tt_mm\n.option seed={seed}\n.temp 27\n.param vdd=1.2\n.include \"{netlist}\"\n{bench}"
-        values.append(spice.figures(spice.run(deck, tmp_path / f"kit_{seed}"), ["idd_ua"])["idd_ua"])
+    deck = f"* kit mismatch corner\n.lib {LIBRARY} tt_mm\n.option seed=1\n.temp 27\n.param vdd=1.2\n.include \"{netlist}\"\n{bench}"
+    kit = spice.figures(spice.run(deck, tmp_path / "kit"), ["idd_ua"])["idd_ua"]
     nominal_deck = f"* nominal\n.lib {LIBRARY} tt\n.temp 27\n.param vdd=1.2\n.include \"{netlist}\"\n{bench}"
     nominal = spice.figures(spice.run(nominal_deck, tmp_path / "nominal"), ["idd_ua"])["idd_ua"]
 
-    assert ours["idd_worst_ua"] == pytest.approx(mismatch.worst(values), abs=1e-4)
-    assert abs(values[0] - nominal) > 1e-4
+    assert ours["idd_worst_ua"] == pytest.approx(kit, abs=1e-4)
+    assert abs(kit - nominal) > 1e-4
 
 
 # post scripts on each sample

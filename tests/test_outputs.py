@@ -56,9 +56,12 @@ def test_a_headroom_miss_writes_nothing(tmp_path, outputs, capsys):
     crossing = "  - {process: ff, temp: 50, supply: 1.08 V}\n"
     path = specification(tmp_path, crossing, crossing + "  - {process: sf, temp: 0, supply: 1.08 V}\n")
     before = checksums(tmp_path)
-    error = refused(capsys, ["size", str(path), "--sizes", str(outputs / "vga.sizes.yaml"), "--netlist", str(outputs / "vga.spice")])
-    assert "headroom misses" in error and "left as they were" in error
+    candidate = tmp_path.parent / f"{tmp_path.name}_candidate"
+    error = refused(capsys, ["size", str(path), "--sizes", str(outputs / "vga.sizes.yaml"), "--netlist", str(outputs / "vga.spice"),
+                             "--no-bench", "--candidate", str(candidate)])
+    assert "predicted misses of headroom" in error and "left as they were" in error
     assert checksums(tmp_path) == before
+    assert sorted(path.name for path in candidate.iterdir()) == ["vga.sizes.yaml", "vga.spice"]
 
 
 def test_an_unwritable_netlist_leaves_the_sizes_file(outputs, monkeypatch, capsys):
@@ -76,13 +79,13 @@ def test_a_failed_second_write_leaves_both_outputs(outputs, monkeypatch, sized):
     real = Path.write_text
 
     def failing(path, text, *arguments, **keywords):
-        if path.name.startswith("vga.spice"):
+        if path.parent == outputs and path.name.startswith("vga.spice"):
             raise PermissionError(13, "Permission denied", str(path))
         return real(path, text, *arguments, **keywords)
 
     monkeypatch.setattr(Path, "write_text", failing)
     with pytest.raises(PermissionError):
-        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice")
+        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", bench=False, candidate=outputs.parent / "candidate")
     monkeypatch.undo()
     assert checksums(outputs) == before
     assert sorted(path.name for path in outputs.iterdir()) == ["vga.sizes.yaml", "vga.spice"]
@@ -161,7 +164,8 @@ def test_a_missing_table_is_refused_before_the_work(tmp_path, outputs, monkeypat
             (folder / table.name).symlink_to(table)
     with pytest.raises(size.spec.SpecError, match=r"crossings\[0\]: groups\.pair\.finger: nfet_03v3_nvt at sf_0c: "
                                                   r"no table answers for fingers of 10 um"):
-        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", folders=(str(folder),))
+        size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", folders=(str(folder),), bench=False,
+                   candidate=tmp_path / "candidate")
 
 
 # an interrupt
@@ -181,7 +185,7 @@ def children(pid):
 
 def test_an_interrupt_ends_the_workers_and_writes_nothing(outputs):
     before = checksums(outputs)
-    command = [sys.executable, "-m", "tubrel.cli", "size", str(SPEC),
+    command = [sys.executable, "-m", "tubrel.cli", "size", str(SPEC), "--no-bench", "--candidate", str(outputs.parent / "candidate"),
                "--sizes", str(outputs / "vga.sizes.yaml"), "--netlist", str(outputs / "vga.spice")]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)

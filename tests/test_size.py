@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -21,25 +22,30 @@ def built(tmp_path_factory, sized):
     folder = tmp_path_factory.mktemp("size")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(size, "run", lambda *arguments, **keywords: sized)
-        result = size.build(SPEC, folder / "vga.sizes.yaml", folder / "vga.spice")
+        result = size.build(SPEC, folder / "vga.sizes.yaml", folder / "vga.spice", bench=False,
+                            candidate=folder / "candidate")
     return result, folder
 
 
-def signoff_sim(bench, corner, folder):
+def signoff_sim(benches, corners, folder):
+    """Each bench's printed figures at each corner, from one signoff sim run on the committed sizes."""
     netlist.build(ROOT / "design" / "vga.sizes.yaml", ROOT / "build" / "cells" / "vga.spice")
-    result = subprocess.run(["signoff", "sim", "signoff/vga.toml", bench, "--corner", corner, "--schematic",
-                             "--out", str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["signoff", "sim", "signoff/vga.toml", *benches, "--corner", ",".join(corners), "--schematic",
+                             "--out", str(folder), "-j", str(len(benches) * len(corners))],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
     # signoff sim exits 1 when a row is missed, so the printed figures decide
-    line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
-    assert line, result.stdout + result.stderr
-    return {name: float(value) for name, value in re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", line)}
+    found = {}
+    for bench in benches:
+        for corner in corners:
+            line = next((line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
+            assert line, result.stdout + result.stderr
+            found[bench, corner] = {name: float(value) for name, value in re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", line)}
+    return found
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("sim")
-    return {(bench, corner): signoff_sim(bench, corner, folder / f"{bench}_{corner}")
-            for bench in ("noise", "gain") for corner in COMPARED}
+    return signoff_sim(("noise", "gain"), COMPARED, tmp_path_factory.mktemp("sim"))
 
 
 # what tubrel size writes
@@ -115,7 +121,7 @@ def ideal_tails(text, ratio1, ratio2):
 
 def gain_errors(netlist_path, folder):
     environment = {**os.environ, "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_DIR": str(folder)}
-    run = subprocess.run([sys.executable, "-m", "tubrel.crossings", "benches/gain.sp", "--point", "tt:0:1.2",
+    run = subprocess.run([sys.executable, "-m", "tubrel.crossings", "benches/gain_law.sp", "--point", "tt:0:1.2",
                           "--worst", "error_r1_db", "--worst", "error_r10_db"],
                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
@@ -129,8 +135,9 @@ def test_the_tail_vds_term_agrees_with_ideal_tails(built, tmp_path):
     bank = result.sizes["bank"]
     trim = bank["ota1_tail_unit"]["w"] / bank["unit"]["w"]
     (tmp_path / "ideal.spice").write_text(ideal_tails(text, 4 / 3 * trim, 4))
-    real = gain_errors(folder / "vga.spice", tmp_path / "real")
-    ideal = gain_errors(tmp_path / "ideal.spice", tmp_path / "ideal")
+    with ThreadPoolExecutor(2) as pool:
+        real, ideal = pool.map(gain_errors, (folder / "vga.spice", tmp_path / "ideal.spice"),
+                               (tmp_path / "real", tmp_path / "ideal"))
     terms = result.corners["tt_0c"].terms
     for ratio, name in ((1, "tt_0c_error_r1_db"), (10, "tt_0c_error_r10_db")):
         assert real[name] - ideal[name] == pytest.approx(terms[ratio]["tail_vds"], abs=0.04), name
@@ -138,9 +145,9 @@ def test_the_tail_vds_term_agrees_with_ideal_tails(built, tmp_path):
 
 def test_supply_current_and_headroom_agree_with_their_benches(built, tmp_path):
     result, _ = built
-    supply = signoff_sim("supply", "ss_0c", tmp_path / "supply")
+    figures = signoff_sim(("supply", "headroom"), ("ss_0c",), tmp_path)
+    supply, headroom = figures["supply", "ss_0c"], figures["headroom", "ss_0c"]
     assert result.corners["ss_0c"].supply_ua == pytest.approx(supply["idd_ua"], rel=0.05)
-    headroom = signoff_sim("headroom", "ss_0c", tmp_path / "headroom")
     tail_vds, pair_vds, _ = result.headroom["ss_0c"]
     assert tail_vds == pytest.approx(headroom["r10_ota1_tail_vds"], abs=0.015)
     assert pair_vds == pytest.approx(headroom["r10_ota1_pair_vds"], abs=0.015)
@@ -296,3 +303,17 @@ def test_a_bad_specification_fails_with_the_file_and_field(tmp_path, capsys):
 def test_the_command_is_installed_as_tubrel_size(tmp_path):
     result = subprocess.run([sys.executable, "-m", "tubrel.cli", "size", "--help"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0 and "specification" in result.stdout
+
+
+def test_a_mismatch_prediction_lies_beyond_the_error_on_its_own_side(built):
+    result, _ = built
+    predicted = size.predictions(result)
+    k = size.expected_greatest()
+    for name, corner in result.corners.items():
+        for ratio, row in zip(size.ROW_RATIOS, ("gain_error_r1", "gain_error_r3p16", "gain_error_r10")):
+            error, spread = corner.errors[ratio], k * corner.sigma_db[ratio]
+            assert predicted[row, name] == error
+            assert predicted[f"{row}_mismatch", name] == pytest.approx(error + (spread if error > 0 else -spread))
+    # a positive error at I1/I2 = 1 and a negative one at 10 take opposite sides
+    assert predicted["gain_error_r1_mismatch", "tt_0c"] > predicted["gain_error_r1", "tt_0c"] > 0
+    assert predicted["gain_error_r10_mismatch", "tt_0c"] < predicted["gain_error_r10", "tt_0c"] < 0

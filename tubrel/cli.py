@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, layout, netlist, size, sizes, spec, spice, tables
+from . import kit, layout, netlist, simulate, size, sizes, spec, spice, tables
 
 NETLIST = "build/cells/vga.spice"
 
@@ -34,6 +34,10 @@ def main(argv=None):
     choose.add_argument("specification", help="for example design/vga.yaml")
     choose.add_argument("--sizes", default="design/vga.sizes.yaml", help="the sizes file to write")
     choose.add_argument("--netlist", default="cells/vga.spice", help="the netlist to refresh from the sizes")
+    choose.add_argument("--no-bench", action="store_true",
+                        help="judge the predictions alone, without running the benches on the candidate")
+    choose.add_argument("--workers", type=int, help="bench runs at once (default: one a core)")
+    choose.add_argument("--candidate", default="build/size", help="the folder for the candidate and its bench runs")
 
     render = commands.add_parser("netlist", help=f"render {NETLIST} from the sizes")
     render.add_argument("--sizes", default="design/vga.sizes.yaml")
@@ -54,11 +58,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "size":
-            result = size.build(arguments.specification, arguments.sizes, arguments.netlist)
+            if arguments.workers is not None and arguments.workers < 1:
+                raise size.SizeError(f"size: --workers {arguments.workers} is not a positive count")
+            result = size.build(arguments.specification, arguments.sizes, arguments.netlist,
+                                bench=not arguments.no_bench, workers=arguments.workers,
+                                report=lambda line: print(line, flush=True), candidate=arguments.candidate)
             print(size.report(result))
-            if result.misses:
-                print(f"tubrel: {arguments.specification}: {len(result.misses)} headroom misses, "
-                      f"so {arguments.sizes} and {arguments.netlist} were left as they were", file=sys.stderr)
+            reasons = size.failures(result)
+            if reasons:
+                print(f"tubrel: {arguments.specification}: {', '.join(reasons)}, so {arguments.sizes} and "
+                      f"{arguments.netlist} were left as they were; the candidate is in {arguments.candidate}",
+                      file=sys.stderr)
                 return 1
             print(f"tubrel: wrote {arguments.sizes} and {arguments.netlist}")
         elif arguments.command == "netlist":
@@ -75,8 +85,8 @@ def main(argv=None):
                 raise tables.TableError(f"tables: --workers {arguments.workers} is not a positive count")
             tables.build(arguments.output, arguments.device, arguments.corner, arguments.workers,
                          report=lambda line: print(line, flush=True), fingers=arguments.finger)
-    except (sizes.SizesError, spec.SpecError, size.SizeError, kit.KitError, layout.LayoutError, tables.TableError,
-            spice.SpiceError) as error:
+    except (sizes.SizesError, spec.SpecError, size.SizeError, simulate.SimulateError, kit.KitError, layout.LayoutError,
+            tables.TableError, spice.SpiceError) as error:
         print(f"tubrel: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -14,8 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
-from .mismatch import split_name, worst
+from . import measure, spice
+from .mismatch import MismatchError, post, split_name, worst
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 POINT = re.compile(r"^(tt|ss|ff|sf|fs):(-?\d+(?:\.\d+)?):(\d+(?:\.\d+)?)$")
@@ -60,11 +60,7 @@ def least(values):
     """The smallest value; the earlier one wins a tie."""
     if not values:
         raise CrossingError("no points to judge")
-    best = values[0]
-    for value in values[1:]:
-        if value < best:
-            best = value
-    return best
+    return measure.pick(list(enumerate(values)), "least")[1]
 
 
 def summary(results, worst_names, least_names):
@@ -88,6 +84,7 @@ def main(argv=None):
     parser.add_argument("--point", action="append", required=True, help="PROCESS:TEMP:VDD, for example sf:0:1.08")
     parser.add_argument("--worst", action="append", default=[], help="a figure judged by its value farthest from zero")
     parser.add_argument("--least", action="append", default=[], help="a figure judged by its smallest value")
+    parser.add_argument("--post", help="a post script to run in each point's folder, as signoff runs a bench's post")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
 
@@ -111,12 +108,14 @@ def main(argv=None):
 
         def one(point):
             text = spice.run(point_deck(deck, netlist, point), folder / point.name)
+            if arguments.post:
+                text += post(arguments.post, folder / point.name)
             return point, spice.figures(text, names, f"crossing {point.name}")
 
         with ThreadPoolExecutor(max(1, arguments.workers)) as pool:
             results = list(pool.map(one, points))
         print("\n".join(summary(results, arguments.worst, arguments.least)))
-    except (CrossingError, spice.SpiceError) as error:
+    except (CrossingError, MismatchError, spice.SpiceError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     return 0

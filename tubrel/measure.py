@@ -1,7 +1,8 @@
 """Figures that ngspice does not print directly: THD from a coherent FFT of a transient record,
-and input-referred noise integrated over a band from a .noise spectrum.
+input-referred noise integrated over a band from a .noise spectrum, the settling and output
+departure of a gain step, and the least or worst of figures that a deck printed.
 
-signoff runs `python3 -m tubrel.measure thd|noise|contributions ...` as a bench's post script.
+signoff runs `python3 -m tubrel.measure thd|noise|contributions|step|pick ...` as a bench's post script.
 It starts in the project's root, and the files that the deck wrote are read from $SIGNOFF_DIR.
 Any input that cannot give an exact figure (a missing or garbled file, a record that is not a
 whole number of periods, a spectrum that does not span the band) stops with an error.
@@ -16,8 +17,16 @@ from pathlib import Path
 
 import numpy
 
+from . import spice
+
 # relative tolerance on sample times and band edges, well above wrdata's ten digits
 TIME_TOLERANCE = 1e-6
+
+# A control change shorter than this is a step, and a longer one a ramp
+STEP_SECONDS = 10e-6
+# the last part of a hold whose mean is taken as the settled level
+WINDOW_SECONDS = 100e-6
+BAND_DB = 1.0
 
 CONTRIBUTION = re.compile(r"^inoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+(\.1overf)?\s*=\s*(\S+)\s*$")
 TOTAL = re.compile(r"^inoise_total\s*=\s*(\S+)\s*$")
@@ -186,6 +195,135 @@ def roles(devices):
     return {key: math.sqrt(value) for key, value in groups.items()}
 
 
+def changes(times, control):
+    """The ramps and steps of a piecewise-linear control record, as (start, end, before, after)."""
+    times = numpy.asarray(times, dtype=float)
+    control = numpy.asarray(control, dtype=float)
+    if len(times) < 3 or numpy.any(numpy.diff(times) <= 0):
+        raise MeasureError("the record's times are not increasing")
+    moving = numpy.abs(numpy.diff(control)) > 1e-9 * max(numpy.max(numpy.abs(control)), 1e-30)
+    found = []
+    index = 0
+    while index < len(moving):
+        if not moving[index]:
+            index += 1
+            continue
+        last = index
+        while last + 1 < len(moving) and moving[last + 1]:
+            last += 1
+        found.append((times[index], times[last + 1], control[index], control[last + 1]))
+        index = last + 1
+    return found
+
+
+def settling(times, departure, start, end, window=WINDOW_SECONDS, band_db=BAND_DB):
+    """Seconds after `start` until the departure stays within band_db of its final value, the
+    mean over the last `window` before `end`. A departure still outside at `end` reads as the
+    whole hold."""
+    times = numpy.asarray(times, dtype=float)
+    departure = numpy.asarray(departure, dtype=float)
+    inside = (times >= start) & (times <= end)
+    held, values = times[inside], departure[inside]
+    if end - start < 2 * window or len(held) < 3:
+        raise MeasureError(f"the hold from {start * 1e6:.1f} to {end * 1e6:.1f} us is too short to settle in")
+    final = numpy.mean(values[held >= end - window])
+    if final == 0:
+        raise MeasureError(f"the departure settles to zero after {start * 1e6:.1f} us, so there is no level to settle to")
+
+    ratio = values / final
+    low, high = 10 ** (-band_db / 20), 10 ** (band_db / 20)
+    outside = numpy.flatnonzero((ratio < low) | (ratio > high))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(held) - 1:
+        return end - start
+
+    # where the departure crosses the band's edge for the last time
+    edge = low if ratio[last] < low else high
+    fraction = (ratio[last] - edge) / (ratio[last] - ratio[last + 1])
+    return held[last] + fraction * (held[last + 1] - held[last]) - start
+
+
+def step_figures(signal, quiet, window=WINDOW_SECONDS):
+    """Settling after each ramp of a record with a DC input, and the output's greatest departure
+    from its settled level in a record with none, over its ramps and over its steps. Each record
+    holds time, the control, out and vref, in that order."""
+    times, control, out, reference = (numpy.asarray(column, dtype=float) for column in numpy.asarray(signal).T)
+    ramps = [change for change in changes(times, control) if change[1] - change[0] >= STEP_SECONDS]
+    rising = [change for change in ramps if change[3] > change[2]]
+    falling = [change for change in ramps if change[3] < change[2]]
+    if not rising or not falling:
+        raise MeasureError("the signal record needs a ramp up and a ramp down of the control")
+    departure = out - reference
+    settle = {"up": 0.0, "down": 0.0}
+    for index, (start, end, before, after) in enumerate(ramps):
+        hold_end = ramps[index + 1][0] if index + 1 < len(ramps) else times[-1]
+        key = "up" if after > before else "down"
+        settle[key] = max(settle[key], settling(times, departure, end, hold_end, window))
+
+    times, control, out, _ = (numpy.asarray(column, dtype=float) for column in numpy.asarray(quiet).T)
+    found = changes(times, control)
+    ramps = [change for change in found if change[1] - change[0] >= STEP_SECONDS]
+    steps = [change for change in found if change[1] - change[0] < STEP_SECONDS]
+    if not ramps or not steps:
+        raise MeasureError("the quiet record needs ramps of the control followed by steps")
+    if steps[0][0] < ramps[-1][1]:
+        raise MeasureError("the quiet record's steps must follow its ramps")
+    first, stop = ramps[0][0], steps[0][0]
+    before = times < first
+    if not before.any():
+        raise MeasureError("the quiet record holds no settled level before its first ramp")
+    level = numpy.mean(out[before])
+    span = (times >= first) & (times < stop)
+    glitch = numpy.max(numpy.abs(out[span] - level))
+    held = (times >= stop - window) & (times < stop)
+    if not held.any():
+        raise MeasureError("the quiet record holds no settled level before its first step")
+    step_level = numpy.mean(out[held])
+    step_glitch = numpy.max(numpy.abs(out[times >= stop] - step_level))
+    return {"settle_up_us": 1e6 * settle["up"], "settle_down_us": 1e6 * settle["down"],
+            "settle_us": 1e6 * max(settle.values()), "glitch_mv": 1e3 * glitch, "step_glitch_mv": 1e3 * step_glitch}
+
+
+def pick(values, how):
+    """The least, greatest or worst (farthest from zero) of (name, value) pairs; the earlier one
+    wins a tie."""
+    if not values:
+        raise MeasureError("no figures to pick from")
+    keys = {"least": lambda value: -value, "greatest": lambda value: value, "worst": abs}
+    if how not in keys:
+        raise MeasureError(f"'{how}' is not least, greatest or worst")
+    best = values[0]
+    for item in values[1:]:
+        if keys[how](item[1]) > keys[how](best[1]):
+            best = item
+    return best
+
+
+def printed(text, names, source):
+    """Each named figure that a run printed as 'name = number', exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = spice.FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise MeasureError(f"{source}: {match.group(1)} is printed more than once")
+            found[match.group(1)] = number(match.group(2), line, source)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no value printed for {', '.join(missing)}")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: {name} = {value} is not a finite number")
+    return found
+
+
+def stem(record):
+    name = Path(record).stem
+    return name[4:] if name.startswith("thd_") else name
+
+
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -194,8 +332,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tubrel.measure")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    distortion = commands.add_parser("thd", help="THD of a wrdata record, printed as thd_pct")
-    distortion.add_argument("record")
+    distortion = commands.add_parser("thd", help="THD of a wrdata record as thd_pct, or of several and the worst")
+    distortion.add_argument("record", nargs="+")
     distortion.add_argument("--frequency", type=float, required=True)
     distortion.add_argument("--harmonics", type=int, default=10)
 
@@ -206,18 +344,49 @@ def main(argv=None):
     summary = commands.add_parser("contributions", help="noise of each device group from a .noise summary")
     summary.add_argument("log", nargs="?", default="run.log")
 
+    step = commands.add_parser("step", help="settling and output departure of a gain step from two wrdata records")
+    step.add_argument("signal", help="time, control, out and vref with a DC input")
+    step.add_argument("quiet", help="the same with no input, the ramps followed by steps")
+
+    choose = commands.add_parser("pick", help="the least, greatest or worst of figures a run printed")
+    choose.add_argument("how", choices=("least", "greatest", "worst"))
+    choose.add_argument("log")
+    choose.add_argument("--name", required=True, help="the name to print the figure under")
+    choose.add_argument("figure", nargs="+")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "thd":
-            record = read_columns(folder() / arguments.record, 2)
-            amplitudes = harmonics(record[:, 0], record[:, 1], arguments.frequency, arguments.harmonics)
-            print(f"thd_pct = {100 * thd(amplitudes):.6g}")
-            for order in (2, 3):
-                print(f"hd{order}_dbc = {20 * math.log10(max(amplitudes[order - 1], 1e-30) / amplitudes[0]):.4f}")
+            figures = []
+            for name in arguments.record:
+                record = read_columns(folder() / name, 2)
+                amplitudes = harmonics(record[:, 0], record[:, 1], arguments.frequency, arguments.harmonics)
+                figures.append((f"thd_{stem(name)}_pct", 100 * thd(amplitudes)))
+            if len(figures) == 1:
+                print(f"thd_pct = {figures[0][1]:.6g}")
+                for order in (2, 3):
+                    print(f"hd{order}_dbc = {20 * math.log10(max(amplitudes[order - 1], 1e-30) / amplitudes[0]):.4f}")
+            else:
+                if len({name for name, _ in figures}) < len(figures):
+                    raise MeasureError("two records give the same figure name")
+                for name, value in figures:
+                    print(f"{name} = {value:.6g}")
+                print(f"thd_worst_pct = {pick(figures, 'greatest')[1]:.6g}")
         elif arguments.command == "noise":
             low, high = arguments.band
             spectrum = read_columns(folder() / arguments.spectrum, 2)
             print(f"vn_uvrms = {1e6 * integrate(spectrum[:, 0], spectrum[:, 1], low, high):.6g}")
+        elif arguments.command == "step":
+            figures = step_figures(read_columns(folder() / arguments.signal, 4), read_columns(folder() / arguments.quiet, 4))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+        elif arguments.command == "pick":
+            path = folder() / arguments.log
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+            found = printed(path.read_text(errors="replace"), arguments.figure, str(path))
+            name, value = pick([(figure, found[figure]) for figure in arguments.figure], arguments.how)
+            print(f"{arguments.name} = {value:.6g}")
         else:
             path = folder() / arguments.log
             if not path.is_file():

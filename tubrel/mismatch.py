@@ -15,7 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice
+from . import measure, spice
 
 SWITCH = re.compile(r"^(\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*)0[ \t]*$", re.M | re.I)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\d+", re.M | re.I)
@@ -62,11 +62,7 @@ def worst(values):
     """The value farthest from zero; the earlier one wins a tie."""
     if not values:
         raise MismatchError("no samples to judge")
-    best = values[0]
-    for value in values[1:]:
-        if abs(value) > abs(best):
-            best = value
-    return best
+    return measure.pick(list(enumerate(values)), "worst")[1]
 
 
 def split_name(name):

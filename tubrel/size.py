@@ -5,25 +5,28 @@ greatest current, at the corner that needs the widest device, in whole fingers. 
 units are then trimmed so that the predicted gain error is centred over the corners. From the
 tables we predict, at every corner, each cell's operating point and headroom, the gain law with
 a mismatch spread from the kit's Pelgrom coefficients, the input noise as a sum over every
-device, and the bandwidth with OTA2's mirror poles.
+device, and the bandwidth with OTA2's mirror poles. The candidate is then judged by the benches
+(tubrel/simulate.py) before it replaces the committed sizes.
 """
 
 import math
 import multiprocessing
 import os
 import signal
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy
 import yaml
 
-from . import acceptance, ekv, kit, measure, netlist, sizes, spec, tables
+from . import acceptance, ekv, kit, measure, netlist, simulate, sizes, spec, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "vga.sizes.yaml"
 NETLIST = ROOT / "cells" / "vga.spice"
+# the candidate sizes, netlist and bench runs, before they replace the committed ones
+CANDIDATE = ROOT / "build" / "size"
 
 # Power floor of a class-A stage, at room temperature
 FLOOR_KELVIN = 300.0
@@ -466,6 +469,25 @@ class Result:
     floor_w: float
     area_um2: float
     misses: list
+    verdict: object = None
+
+
+def predictions(result):
+    """The model's figure for each row it predicts, at each corner, as {(row, corner): value}.
+    A mismatch row's figure is the error moved out on its own side by the mean greatest of the
+    bench's samples, in sigmas."""
+    k = expected_greatest()
+    found = {}
+    for name, corner in result.corners.items():
+        found["supply_current", name] = corner.supply_ua
+        found["gain_range", name] = corner.range_db
+        found["bandwidth", name] = corner.bandwidth_khz
+        found["input_noise", name] = corner.noise_uvrms
+        for ratio, row in zip(ROW_RATIOS, ("gain_error_r1", "gain_error_r3p16", "gain_error_r10")):
+            error = corner.errors[ratio]
+            found[row, name] = error
+            found[f"{row}_mismatch", name] = error + math.copysign(k * corner.sigma_db[ratio], error)
+    return found
 
 
 def power_floor(specification, noise_limit_v, bandwidth_hz):
@@ -640,7 +662,37 @@ def report(result, supply_limit_ua=None):
                  f"{worst_supply / floor_current:.0f} times the floor")
     for miss in result.misses:
         lines.append(f"MISS {miss}")
+    lines.append("")
+    verdict = result.verdict
+    if verdict is None:
+        lines.append("benches not run (--no-bench): no figure was simulated, and only the predictions were judged")
+        return "\n".join(lines)
+    lines.append("rows on the candidate schematic, simulated by signoff sim at each corner")
+    lines += verdict.lines
+    lines.append("")
+    for text in verdict.binding:
+        lines.append(f"MISS {text}")
+    for text in verdict.model:
+        lines.append(f"MODEL MISS {text}, more than {100 * simulate.TOLERANCE:.0f} % away")
+    for text in verdict.own:
+        lines.append(f"miss {text}")
+    if not (verdict.binding or verdict.model):
+        lines.append("every binding row is met, predicted and simulated, and every prediction is within "
+                     f"{100 * simulate.TOLERANCE:.0f} % of simulation")
     return "\n".join(lines)
+
+
+def failures(result):
+    """Why the candidate may not replace the committed sizes: headroom, a binding row or the model."""
+    reasons = []
+    if result.misses:
+        reasons.append(f"{len(result.misses)} predicted misses of headroom or a binding row")
+    if result.verdict is not None:
+        if result.verdict.binding:
+            reasons.append(f"{len(result.verdict.binding)} binding row misses")
+        if result.verdict.model:
+            reasons.append(f"{len(result.verdict.model)} misses of the model")
+    return reasons
 
 
 def within(predicted, simulated, tolerance=TOLERANCE):
@@ -678,17 +730,33 @@ def check_outputs(spec_path, sizes_path, netlist_path):
         netlist.check_output(path)
 
 
-def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folders=TABLES):
-    """Sizes the VGA and writes the sizes file and its netlist together, or nothing when a row misses."""
+def build(spec_path, sizes_path=SIZES, netlist_path=NETLIST, folders=TABLES, bench=True, workers=None,
+          report=print, candidate=CANDIDATE):
+    """Sizes the VGA, writes the candidate into `candidate`, runs the benches on it unless
+    `bench` is false, and writes the sizes file and its netlist together only when nothing
+    fails."""
     specification = spec.load(spec_path)
     check_tables(specification, folders)
     check_outputs(spec_path, sizes_path, netlist_path)
     result = run(specification, folders)
-    if result.misses:
-        return result
 
     text = sizes_text(result, netlist.repository_path(spec_path))
     checked = sizes.check(yaml.load(text, Loader=sizes.UniqueKeyLoader), str(sizes_path))
+    candidate = Path(candidate)
+    trial_sizes, trial_netlist = candidate / "vga.sizes.yaml", candidate / "vga.spice"
+    netlist.write_all([(trial_sizes, text), (trial_netlist, netlist.render(checked, netlist.repository_path(trial_sizes)))])
+
+    table = simulate.rows()
+    corners = list(specification.corners)
+    predicted = predictions(result)
+    if bench:
+        figures = simulate.run(trial_netlist, corners, candidate / "sim", workers or os.cpu_count() or 1, report)
+        result = replace(result, verdict=simulate.compare(table, predicted, figures, corners, simulate.without_corners()))
+    else:
+        result = replace(result, misses=result.misses + simulate.predicted_misses(table, predicted))
+    if failures(result):
+        return result
+
     rendered = netlist.render(checked, netlist.repository_path(sizes_path))
     netlist.write_all([(sizes_path, text), (netlist_path, rendered)])
     return result

@@ -22,12 +22,12 @@ The two commands that a fresh machine needs are `make`, which builds the VGA and
 | Target | What it does |
 | --- | --- |
 | `make` (`make all`) | runs `netlist`, `layout` and `signoff` in that order |
-| `make sizes` | runs `tubrel size design/vga.yaml`, which writes `design/vga.sizes.yaml` and `cells/vga.spice` and prints its predictions (21 s on 8 cores and 35 s on 2, from `time make sizes` with the environment in place, the second under `taskset -c 0,1`) |
+| `make sizes` | runs `tubrel size design/vga.yaml`, which sizes the VGA, runs the benches on the candidate at the six corners, prints predicted against simulated figures, and writes `design/vga.sizes.yaml` and `cells/vga.spice` when nothing binding misses (1 min 45 s on 8 cores from `time make sizes`, and 5 min 29 s on 2 from the same `tubrel size` under `taskset -c 0,1`, with the environment in place) |
 | `make netlist` | renders `build/cells/vga.spice` from `design/vga.sizes.yaml` and the templates |
 | `make views` | renders the committed `cells/vga.spice`, after a change of sizes or templates |
 | `make layout` | draws `build/layout/vga.gds` with Magic from `build/cells/vga.spice` |
-| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, about 25 minutes on 8 cores |
-| `make test` | runs the tests with pytest, about 3 minutes |
+| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, 23 minutes on 8 cores (spec 1,089 s and faults 264 s in one run) |
+| `make test` | runs the tests with pytest, 4 to 5 minutes on 8 cores (3 min 36 s and 4 min 33 s in two runs on one machine) |
 | `make tables` | sweeps the three VGA devices at the finger widths the VGA draws, at the six corners of the specification and at the kit's sf and fs sections, into `tests/cases/tables/` (1 min 54 s on 8 cores, from `time python -m tubrel.cli tables`). `make tables FINGER=1` sweeps 1 um fingers of every device into `build/tables/` |
 | `make setup` | makes the checkout's environment `.venv` and installs the package and its test tools into it with `pip install -e .[test]`, again only after `pyproject.toml` changes or `make clean` |
 | `make clean` | removes `build/` and keeps `.venv` |
@@ -42,14 +42,14 @@ The make targets call the `tubrel` command line, which can also be run alone as 
 
 | Command | Options (default) |
 | --- | --- |
-| `tubrel size` | the specification file (`design/vga.yaml`), `--sizes` (`design/vga.sizes.yaml`), `--netlist` (`cells/vga.spice`) |
+| `tubrel size` | the specification file (`design/vga.yaml`), `--sizes` (`design/vga.sizes.yaml`), `--netlist` (`cells/vga.spice`), `--candidate` folder (`build/size`), `--no-bench`, `--workers` (one a core) |
 | `tubrel netlist` | `--sizes` (`design/vga.sizes.yaml`), `--output` (`build/cells/vga.spice`) |
 | `tubrel layout` | `--netlist` (`build/cells/vga.spice`), `--output` folder (`build/layout`) |
 | `tubrel tables` | `--device`, `--corner` and `--finger`, each repeatable (every device and corner, and each device's committed finger widths), `--output` (`tests/cases/tables`, or `build/tables` with `--finger`), `--workers` (one a core) |
 
-A failing command prints `tubrel: <file>: <reason>` and exits 1, and leaves every output file as it was. Ctrl-C ends the workers too, prints `tubrel: interrupted` and exits 130. `tubrel size` checks its outputs before the work (two distinct regular files or new paths, neither of them the specification file, each in a folder where a file can be made), renders the sizes and the netlist, and then writes both or neither. It writes nothing when a headroom row misses. `tubrel tables` writes its tables only once every sweep has run. The layout is built in `<output>.partial` and replaces the output folder only when Magic has written the GDS, and a failed run keeps that folder for its logs. The command benches of the sign-off (`python3 -m tubrel.mismatch`, `python3 -m tubrel.crossings`) and the post scripts (`python3 -m tubrel.measure thd|noise|contributions`) are called from `signoff/vga.toml`.
+A failing command prints `tubrel: <file>: <reason>` and exits 1, and leaves every output file as it was. Ctrl-C ends the workers too, prints `tubrel: interrupted` and exits 130. `tubrel size` checks its outputs before the work (two distinct regular files or new paths, neither of them the specification file, each in a folder where a file can be made), renders the sizes and the netlist into the candidate folder, runs the benches there, and then writes both outputs or neither. It leaves both outputs as they were when a headroom or binding row misses, predicted or simulated, or when a prediction lies more than 25 % from simulation. `tubrel tables` writes its tables only once every sweep has run. The layout is built in `<output>.partial` and replaces the output folder only when Magic has written the GDS, and a failed run keeps that folder for its logs. The command benches of the sign-off (`python3 -m tubrel.mismatch`, `python3 -m tubrel.crossings`) and the post scripts (`python3 -m tubrel.measure thd|noise|contributions|step|pick`) are called from `signoff/vga.toml`.
 
-The VGA's specification as Tubrel reads it is `design/vga.yaml`: the rows of `signoff/vga.limits.toml` by name, the corners and crossing points, the control currents and the designer's choices (unit counts, and each group's device, length, finger width and target inversion coefficient). Every quantity carries its unit. The loader refuses a missing or unknown field, a garbled file, a quantity in the wrong unit, a negative limit, a row that differs from the locked limits and any kit but sky130, naming the file and the field. Each condition is held against what it stands for: the supply against the corners' 1.2 V, the load, signal and noise band against the bandwidth, thd and input_noise rows of the locked limits, the input common mode against the benches' drive, and each crossing supply to within 10 % of the supply. Numbers are read as YAML 1.2 reads them, so `ic: 5e-4` is a number. Before any sizing, `tubrel size` checks that every group's finger width has a table at every corner and crossing point, and that the tables answer for every group's length. `tubrel size` sizes every group at its greatest current and worst corner from the tables, trims OTA1's tail units to centre the predicted gain law, and prints the predicted noise, bandwidth, gain law with its mismatch spread, headroom, gate area and the 8kT·f·SNR power floor beside the chosen current. `doc/sizing.md` explains the model and compares it with simulation.
+The VGA's specification as Tubrel reads it is `design/vga.yaml`: the rows of `signoff/vga.limits.toml` by name, the corners and crossing points, the control currents and the designer's choices (unit counts, and each group's device, length, finger width and target inversion coefficient). Every quantity carries its unit. The loader refuses a missing or unknown field, a garbled file, a quantity in the wrong unit, a negative limit, a row that differs from the locked limits and any kit but sky130, naming the file and the field. Each condition is held against what it stands for: the supply against the corners' 1.2 V, the load, signal and noise band against the bandwidth, thd and input_noise rows of the locked limits, the input common mode against the benches' drive, and each crossing supply to within 10 % of the supply. Numbers are read as YAML 1.2 reads them, so `ic: 5e-4` is a number. Before any sizing, `tubrel size` checks that every group's finger width has a table at every corner and crossing point, and that the tables answer for every group's length. `tubrel size` sizes every group at its greatest current and worst corner from the tables, trims OTA1's tail units to centre the predicted gain law, and prints the predicted noise, bandwidth, gain law with its mismatch spread, headroom, gate area and the 8kT·f·SNR power floor beside the chosen current. It then runs every bench that a row reads on the candidate schematic at the six corners (`signoff sim signoff/vga.toml BENCH --schematic --corner C -D schematic=build/size/vga.spice`, one run a core, with progress printed) and prints each row's predicted and simulated figure, limit and margin, with "not predicted" where the model makes no prediction. `doc/sizing.md` explains the model and compares it with simulation.
 
 The sizes that `tubrel size` writes live in `design/vga.sizes.yaml`, a generated file. Widths and lengths are in um, and `w` is the total width of a device, drawn as `nf` fingers. The loader refuses a device whose length or finger width lies outside the kit's model bins or whose finger width has no table, an unknown or repeated key, and a garbled file, naming the line and column. `cell` names the block, whose top template is `templates/cells/<cell>.spice.j2`. The layout refuses a netlist device outside the same bins (one table in `tubrel/kit.py`) or off the 10 nm drawing grid. After changing the specification file, run `make sizes` and commit the sizes and the refreshed `cells/vga.spice` together. A test fails when they differ from what `tubrel size` writes, and the sign-off's `rebuilt` check fails when the committed netlist does not match the sizes.
 
@@ -57,7 +57,7 @@ The sizes that `tubrel size` writes live in `design/vga.sizes.yaml`, a generated
 
 The project needs `signoff`, a sign-off command that is installed on the project's machines and is not a Python package. `make` ends with `signoff run signoff/vga.toml`, and the last line it prints is the verdict. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in `signoff/pending`, one row for each open item. The specification's corners and limits are in `signoff/vga.limits.toml`, and `signoff help` explains the rest.
 
-Besides the specification's rows, `signoff/vga.toml` holds binding rows of our own. The gain error and THD must hold in each of 40 fixed-seed mismatch samples at every corner (`python3 -m tubrel.mismatch`). The gain rows must also hold at crossing points outside the six corners, namely the kit's sf and fs sections at 0 and 50 °C and ss_0c and ff_50c at 1.08 V (`python3 -m tubrel.crossings`). The DC input current must stay under 1 nA.
+Besides the specification's rows, `signoff/vga.toml` holds binding rows of our own. The gain error and THD must hold in each of 40 fixed-seed mismatch samples at every corner (`python3 -m tubrel.mismatch`). The gain rows must also hold at crossing points outside the six corners, namely the kit's sf and fs sections at 0 and 50 °C and ss_0c and ff_50c at 1.08 V (`python3 -m tubrel.crossings`). The DC input current must stay under 1 nA. The least bandwidth over I1/I2 = 0.5, 1, 3.16 and 10 must be at least 20 kHz. The gain law and THD must hold at input common modes of 0.45 V and 0.65 V (`input_cm` bench), and a 1 ms ramp of I1/I2 from 1 to 10 and back must settle within 500 µs and move the output by at most 15 mV with no input (`gain_step` bench).
 
 The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PDK_ROOT` come with the machine image.
 
@@ -69,7 +69,7 @@ The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PD
 | `templates/cells/` | Jinja2 templates of the SPICE cells |
 | `templates/tables/` | the Jinja2 template of the device sweep deck |
 | `cells/` | the rendered netlist, committed |
-| `benches/` | ngspice testbenches: `supply`, `gain`, `thd`, `noise`, `psrr`, `offset` and `input` for the specification and our own rows, and `headroom`, `bump` and `noise_devices` for characterisation on the schematic |
+| `benches/` | ngspice testbenches: `supply`, `gain`, `thd`, `noise`, `psrr`, `offset`, `input`, `input_cm`, `gain_step` and `gain_law` (the mismatch samples) for the specification and our own rows, `dc_step` for the output step over mismatch, and `headroom`, `bump` and `noise_devices` for characterisation on the schematic |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tubrel/` | the Python package: specification and sizes loaders, the sizing step, netlist renderer, layout generator, device tables, EKV and gm/ID design functions, use case 1, the THD and noise post scripts of the benches, the mismatch and crossing-corner command benches, and the command line |
 | `tests/` | pytest tests, with the device tables in `tests/cases/tables/` and the planted faults in `tests/faults/` |

@@ -31,6 +31,16 @@ SIGNOFF PARTIAL, because `--only` leaves the other groups out. CI's `signoff run
 clone of commit 3a664d5, which holds these sizes, then ended SIGNOFF PASS with 19 of 19 rows
 and 6 of 6 faults caught.
 
+CI's own sign-off of commit 49ebf7c then failed, because the `mismatch` command bench had not
+finished at tt_0c within its 20 minutes. Each of its 40 samples ran the whole `gain` bench, six
+operating points with gmin stepping on the extracted block, at about 25 s a sample on one core.
+The samples now run `benches/gain_law.sp`, which holds the same three gains at 100 Hz and
+nothing else, and every deck but the two `.noise` ones asks for the KLU solver (ngspice does
+not run `.noise` under KLU). A sample takes about 6 s. `signoff run signoff/vga.toml` on four
+cores (`taskset -c 4-7`) on the tree of commit 4230101 ended SIGNOFF PASS, with the spec group
+in 1,508 s and the faults in 202 s, and every figure of its `values.csv` agrees with the run
+above to 4·10⁻⁵ in the row's unit.
+
 The run before is CI's `signoff run signoff/vga.toml` on a clean clone of commit e97b95d, the
 first with generated sizes, which ended SIGNOFF PASS (19 of 19 rows, 6 of 6 faults). The table
 gives each run's figures from `build/signoff/vga/spec/values.csv`, as least to greatest over
@@ -102,7 +112,19 @@ tree.
 | area, stretch (µm²) | ≤ 40,000 | 121,804, missed | | | | | |
 
 Every binding row is met at every corner. signoff runs the offset row's 40 samples at tt_0c
-only. The area row is missed by a factor of three, because the headroom mend below made the
+only.
+
+**DC step at a gain change.** The offset does not stay put when the gain moves. The output
+sits at vref plus OTA2's offset plus the gain times OTA1's, so a step from I1/I2 = 1 to 10
+moves it by nine times OTA1's input offset. The `dc_step` command bench runs
+`benches/dc_step.sp` (the DC output at 10 less that at 1, with no input) over the same 40 seeds
+as the `mismatch` bench. On the extracted layout at tt_0c it reads a sigma of 8.13 mV and a
+worst sample of -20.4 mV (`python3 -m tubrel.mismatch benches/dc_step.sp --samples 40` on the
+extracted netlist and header of the four-core run above). Nine times the offset row's 1.03 mV
+sigma would be 9.3 mV, and the difference is OTA2's share of that offset, which does not move
+with the gain. No row reads the step yet. A limit on it belongs with an offset sigma near
+0.5 mV, which this design does not have, so the bench is run by hand and the figure is printed
+here. The area row is missed by a factor of three, because the headroom mend below made the
 PMOS loads and the degeneration devices larger and the floorplan still places each instance
 in rows of its own.
 
@@ -149,14 +171,89 @@ the kit's library section of each process.
 | fs_50c | -0.71 | +0.12 | -0.08 | 27.09 | 83.4 |
 | ss_0c at 1.08 V | +0.53 | +0.07 | -0.59 | 24.68 | 94.8 |
 | ff_50c at 1.08 V | +0.39 | +0.07 | -0.55 | 25.26 | 87.4 |
-| sf_0c at 1.08 V, open | +3.08 | -0.32 | -5.43 | 16.12 | 36.4 |
+| sf_0c at 1.08 V, open | +3.02 | -0.32 | -5.35 | 16.30 | 36.7 |
 
 The last point is not a row, and it stays under `tubrel:corners:crossings` in
-`signoff/pending`. The sign-off does not run it, so its figures are from the sign-off of the
-hand sizes (commit 91a7d9b), run with the same command on that run's extracted netlist
-(`python3 -m tubrel.crossings benches/gain.sp --point sf:0:1.08 ...`). At fs_50c the error at 1
+`signoff/pending`. The sign-off does not run it, so its figures come from the same command on
+the extracted netlist of the four-core run above
+(`python3 -m tubrel.crossings benches/gain.sp --point sf:0:1.08 ...`). There the least
+bandwidth over the four settings is 13.9 kHz and the noise 31.0 µVrms (the `noise` bench
+through the same command, against 10.8 µVrms at sf_0c with 1.2 V). Both input pairs leave
+saturation, OTA2's as well as OTA1's. The `headroom` bench through the same command on the
+schematic reads 13 mV of VDS on OTA1's pair at I1/I2 = 10 and 21 mV on OTA2's at either end,
+against 4 UT of 94 mV (102 and 121 mV at sf_0c with 1.2 V). At fs_50c the error at 1
 is low because OTA1's PMOS load and its input cascode run out of VSD at the lowest setting, where
 the arm current is smallest and the fs section's PMOS threshold is lowest.
+
+**Bandwidth at every setting.** OTA1's mirror poles follow I1, so the -3 dB point falls with
+the gain. The `gain` bench finds it at I1/I2 = 0.5, 1, 3.16 and 10, and its post script
+(`python3 -m tubrel.measure pick least`) prints the least of the four. The row holds that least
+at 20 kHz, because an audio stage must be flat over its band at every setting. On the extracted
+layout (`signoff sim signoff/vga.toml gain input_cm gain_step` on the tree that added these
+benches), in kHz:
+
+| Setting | tt_0c | tt_50c | ss_0c | ss_50c | ff_0c | ff_50c |
+|---|---|---|---|---|---|---|
+| I1/I2 = 0.5 | 14.9 | 13.3 | 15.2 | 12.8 | 15.1 | 21.3 |
+| I1/I2 = 1 | 34.3 | 30.2 | 34.7 | 28.8 | 35.4 | 37.7 |
+| I1/I2 = 3.16 | 80.2 | 70.3 | 79.4 | 69.6 | 80.5 | 71.9 |
+| I1/I2 = 10 | 97.6 | 86.1 | 96.3 | 85.0 | 98.5 | 87.8 |
+
+The row misses at five corners, by up to 7.2 kHz at ss_50c, and stays in `signoff/pending`
+until the sizing search shrinks the PMOS loads and raises OTA1's mirror poles. The
+`crossings` bench runs the same post script and prints the least over its points as
+`bw_least_least_khz`, 13.0 kHz at sf_50c in the same `signoff run`. It has no row, because the
+locked pending list has no key for a second one, and the miss is carried by the row above.
+
+**Input common mode.** Every other bench drives the inputs at 0.55 V, where vcn sits within a
+few millivolts, so a cascode gate wired to an input goes unseen there. The `input_cm` bench
+moves both inputs to 0.45 V and then to 0.65 V, with vref at 0.55 V, and at each takes the
+gain at I1/I2 = 1 and 10 and the THD of the thd bench at 0 dB. Its post scripts print the
+worst error (`pick worst`) and the worst THD of the two records. On the extracted layout (the
+same run as above):
+
+| Corner | Error at 1, 0.45 V | at 10, 0.45 V | at 1, 0.65 V | at 10, 0.65 V | THD at 0.45 V (%) | THD at 0.65 V (%) |
+|---|---|---|---|---|---|---|
+| tt_0c | +0.30 | -0.60 | +0.62 | -0.41 | 0.45 | 0.46 |
+| tt_50c | +0.41 | -0.57 | +0.70 | -0.36 | 0.42 | 0.44 |
+| ss_0c | +0.32 | -0.63 | +0.62 | -0.46 | 0.43 | 0.45 |
+| ss_50c | +0.35 | -0.52 | +0.63 | -0.33 | 0.42 | 0.44 |
+| ff_0c | +0.39 | -0.59 | +0.72 | -0.37 | 0.46 | 0.48 |
+| ff_50c | +0.20 | -0.64 | +0.53 | -0.42 | 0.37 | 0.40 |
+
+Both rows hold, the error with 0.28 dB to spare (ff_0c at 0.65 V). The planted fault
+`cascode_gate_on_input` wires the diode-side NMOS cascode gate of every OTA cell (`xdcasc_n`)
+to the cell's `inp`, the wiring that the review's random fault draw found to pass every row of
+the specification. In the faults group of `signoff run signoff/vga.toml` on the tree that added
+these benches, its extracted layout read +1.55 dB at I1/I2 = 10 and 1.81 % THD at 0.45 V at
+tt_0c, and +11.3 dB and 3.33 % at ss_0c, and failed the input_cm_gain_error row at those two
+corners.
+
+**Gain step.** An AGC loop moves iin1 many times a second. The `gain_step` bench drives a
+10 mV differential DC input and ramps I1/I2 from 1 to 10 in 1 ms and back, as a syllabic
+compressor's attack would, holding 1.5 ms after each ramp. The post script
+(`python3 -m tubrel.measure step`) finds the ramps in the control record and takes, after each,
+the time until the output's departure from vref stays within 1 dB of its final value (the mean
+of the hold's last 100 µs). A second run with no input gives the greatest departure of `out`
+from its level before the first ramp, and then a 1 µs step up and back, whose departure is
+printed with no limit. The deck runs at reltol 1e-4, since at the default the 1 µs step's peak
+read 4 % low. On the extracted layout (the same run as above):
+
+| Corner | Settling after the ramp up (µs) | after the ramp down (µs) | Departure, 1 ms ramps (mV) | Departure, 1 µs step (mV) |
+|---|---|---|---|---|
+| tt_0c | 0 | 17.1 | 2.20 | 152.0 |
+| tt_50c | 0 | 23.6 | 2.87 | 172.1 |
+| ss_0c | 0 | 17.7 | 2.27 | 152.0 |
+| ss_50c | 0 | 24.7 | 2.95 | 174.1 |
+| ff_0c | 0 | 16.2 | 2.13 | 150.9 |
+| ff_50c | 0 | 19.6 | 2.55 | 163.5 |
+
+The output follows the ramp up to within 1 dB by the ramp's end, and it settles within 25 µs
+of the ramp down, against 500 µs. The departure with no input is a fifth of the 15 mV row, and at
+tt_0c it comes 40 µs after the ramp starts. A 1 µs step moves the output ten times the row's limit,
+because half of each OTA1 cell's current passes the NMOS mirror and the charge that moves its
+gate lands on the load, so the block wants its control current ramped and not stepped. These
+rows are nominal. The DC step over mismatch above adds to the departure and is not in them.
 
 **Input current.** The `input` bench reads the DC current into `inp` and `inn` at
 I1/I2 = 0.5 and 10. It is 0 nA at every corner, because no gate current is modelled, so the row

@@ -2,9 +2,16 @@
 
 `tubrel size design/vga.yaml` (or `make sizes`) reads the VGA's specification, sizes every
 device group from the device tables, and prints what it predicts for every corner, the
-headroom at the corners and crossings, the gate area and the power floor. It then writes
-`design/vga.sizes.yaml` and refreshes `cells/vga.spice`, both together. When a tail or input
-device is predicted under 4 UT of VDS it exits with 1 and writes neither.
+headroom at the corners and crossings, the gate area and the power floor. It writes the
+candidate sizes and netlist into `build/size/`, and then runs every bench that a row of
+`signoff/vga.toml` reads on that schematic at the six corners, one
+`signoff sim signoff/vga.toml BENCH --schematic --corner C` a core, and prints each row's
+predicted and simulated figure beside its limit and margin. Only when it exits 0 does it
+write `design/vga.sizes.yaml` and refresh `cells/vga.spice`, both together. It exits 1 when a
+tail or input device is predicted under 4 UT of VDS, when a binding row of the specification
+misses, predicted or simulated, or when a prediction lies more than 25 % from simulation.
+`--no-bench` skips the runs, says so, and judges the predictions alone. `make sizes` takes
+1 min 45 s on 8 cores (`time make sizes`).
 
 The specification file holds the rows of `signoff/vga.limits.toml` by name, and the loader
 refuses a row whose figure, unit or limit differs from the locked one. Every quantity carries
@@ -101,29 +108,49 @@ met with the peaking included, and `tubrel size` does not check that ratio yet.
 
 ## Predictions against simulation
 
-The predictions come from `tubrel size design/vga.yaml` with the present tables. The
-simulated figures come from the `signoff sim signoff/vga.toml BENCH --corner CORNER
---schematic` runs that `tests/test_size.py` makes on the sizes and netlist that `make sizes`
-wrote (41-finger loads, 40.52 µm tail unit). The supply current at tt_0c comes from a separate
-run of the `supply` bench on the same netlist. `tests/test_size.py` repeats this comparison on
-every CI run and requires noise and bandwidth within 25 %.
+Every run of `tubrel size` checks the model against the schematic. It runs the benches on
+the candidate it has just sized, so a model that reads low shows up on the design it chose,
+and the benches are not skipped when the predictions miss. Each row's figure is read from the
+`values.csv` of its own `signoff sim` run, and at a corner with several points (psrr at two
+ratios) the one of least margin is kept. The model predicts the supply current, the gain law
+and its range, the bandwidth at maximum gain, the input noise and the worst gain error over
+mismatch. Every other row is printed as not predicted beside its simulated figure: THD, PSRR,
+the offset, the bandwidth at the lower settings, the input common-mode rows, the gain step and
+the crossing rows. A prediction misses the model when it lies more than 25 % from simulation,
+taken as a quarter of the window for a row with two limits (0.5 dB for a ±1 dB gain error) and
+a quarter of the simulated figure for a row with one. The rows of our own and the stretch rows
+that miss are printed as misses, and only a binding row of the specification decides the exit
+code. The verdict on the design stays with `signoff run` on the extracted layout.
+
+The figures below are from `make sizes` on the present tables and sizes (41-finger loads,
+40.52 µm tail unit), the run that printed 1 min 45 s above.
 
 | Corner | Noise predicted | Noise simulated | Error | Bandwidth predicted | Bandwidth simulated | Error |
 |---|---|---|---|---|---|---|
-| tt_0c | 10.73 µV | 10.50 µV | +2.1 % | 96.8 kHz | 103.4 kHz | -6.4 % |
-| ss_0c | 10.87 µV | 10.71 µV | +1.5 % | 95.4 kHz | 102.0 kHz | -6.4 % |
+| tt_0c | 10.73 µV | 10.50 µV | +2.2 % | 96.8 kHz | 103.4 kHz | -6.3 % |
+| tt_50c | 12.68 µV | 12.55 µV | +1.0 % | 86.0 kHz | 91.6 kHz | -6.1 % |
+| ss_0c | 10.87 µV | 10.71 µV | +1.5 % | 95.4 kHz | 102.0 kHz | -6.5 % |
+| ss_50c | 12.84 µV | 12.71 µV | +1.0 % | 84.9 kHz | 90.1 kHz | -5.8 % |
+| ff_0c | 10.57 µV | 10.33 µV | +2.3 % | 98.3 kHz | 104.6 kHz | -6.0 % |
 | ff_50c | 12.52 µV | 12.41 µV | +0.9 % | 87.1 kHz | 93.6 kHz | -7.0 % |
 
 The single-pole bandwidth at tt_0c is 55.8 kHz, 46 % below the simulation.
 
-| Figure at tt_0c | Predicted | Simulated |
+| Figure | Predicted | Simulated |
 |---|---|---|
-| gain error at I1/I2 = 1, 3.16, 10 | +0.46, +0.06, -0.47 dB | +0.47, +0.07, -0.48 dB |
-| gain range | 24.90 dB | 24.83 dB |
-| supply current | 7.50 µA | 7.53 µA |
-| supply current at ss_0c | 7.44 µA | 7.45 µA |
-| gain sigma at I1/I2 = 10 (40 samples) | 0.114 dB | 0.087 dB (the `mismatch` bench) |
+| gain error at I1/I2 = 1, 3.16, 10, tt_0c | +0.46, +0.06, -0.47 dB | +0.47, +0.07, -0.48 dB |
+| gain error at I1/I2 = 1, 3.16, 10, ff_50c | +0.42, +0.06, -0.42 dB | +0.38, +0.07, -0.52 dB |
+| gain range, over the corners | 24.90 to 25.00 dB | 24.72 to 25.33 dB |
+| supply current, over the corners | 7.44 to 7.70 µA | 7.45 to 7.80 µA |
+| worst gain error of 40 mismatch samples at I1/I2 = 10, ff_50c | -0.64 dB | -0.73 dB (the `mismatch` bench) |
+| gain sigma at I1/I2 = 10, tt_0c (40 samples) | 0.114 dB | 0.087 dB (the `mismatch` bench) |
 | tail and pair VDS at ss_0c, I1/I2 = 10 | 203 and 225 mV | 204 and 225 mV (the `headroom` bench) |
+
+No prediction misses the model. The bandwidth at I1/I2 = 0.5 is not predicted yet, and on the
+schematic it misses our own row at five corners (13.8 to 16.3 kHz, and 22.5 kHz at ff_50c),
+which `make sizes` prints as misses of our own row without failing.
+`tests/test_size.py` repeats the noise and bandwidth comparison at three corners on every CI
+run, and `tests/test_simulate.py` holds the comparison's own tests.
 
 The predicted gain spread is about 30 % above the schematic Monte Carlo at tt_0c. We have not
 traced the difference. At tt_0c the tool predicts a worst gain error of +0.72 and -0.71 dB over
@@ -176,6 +203,7 @@ in the PMOS diodes and once in their copies, and its bump takes about a third of
 
 ## What is not done yet
 
-The lengths and inversion targets are the designer's, and the tool does not search them or run
-the benches over the corners itself. That stays open under `tubrel:size:built`. The gain spread
+The lengths and inversion targets are the designer's, and the tool does not search them. That
+stays open under `tubrel:size:built`. It predicts neither the bandwidth at the lower settings
+nor the gain step. The gain spread
 leaves out the mismatch of the pair and the degeneration diodes.
