@@ -118,6 +118,13 @@ def test_a_failing_signoff_sim_fails_with_its_message(tmp_path, monkeypatch):
         simulate.run(ROOT / "cells" / "vga.spice", ["tt_0c"], tmp_path, 2, report=lambda line: None)
 
 
+def test_nothing_to_run_fails(tmp_path):
+    with pytest.raises(simulate.SimulateError, match=r"no bench and corner"):
+        simulate.run(ROOT / "cells" / "vga.spice", ["tt_0c"], tmp_path, 2, benches=["nokit_bench"])
+    with pytest.raises(simulate.SimulateError, match=r"no bench and corner"):
+        simulate.run(ROOT / "cells" / "vga.spice", [], tmp_path, 2)
+
+
 def test_a_run_that_leaves_no_values_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(simulate, "command", lambda *arguments: ["true"])
     with pytest.raises(simulate.SimulateError, match=r"values.csv: no such file"):

@@ -165,6 +165,8 @@ def run(netlist, corners, folder, workers, report=print, config=CONFIG, benches=
     once = without_corners(config)
     benches = sorted({row.bench for row in table})
     jobs = [(bench, corner) for bench in benches for corner in (corners[:1] if bench in once else corners)]
+    if not jobs:
+        raise SimulateError("no bench and corner to run")
     cores = Cores(max(1, workers))
     lock = threading.Lock()
     done = []

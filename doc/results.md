@@ -112,7 +112,9 @@ tree.
 | area, stretch (µm²) | ≤ 40,000 | 121,804, missed | | | | | |
 
 Every binding row is met at every corner. signoff runs the offset row's 40 samples at tt_0c
-only.
+only. The area row is missed by a factor of three, because the headroom mend below made the
+PMOS loads and the degeneration devices larger and the floorplan still places each instance
+in rows of its own.
 
 **DC step at a gain change.** The offset does not stay put when the gain moves. The output
 sits at vref plus OTA2's offset plus the gain times OTA1's, so a step from I1/I2 = 1 to 10
@@ -121,12 +123,10 @@ moves it by nine times OTA1's input offset. The `dc_step` command bench runs
 as the `mismatch` bench. On the extracted layout at tt_0c it reads a sigma of 8.13 mV and a
 worst sample of -20.4 mV (`python3 -m tubrel.mismatch benches/dc_step.sp --samples 40` on the
 extracted netlist and header of the four-core run above). Nine times the offset row's 1.03 mV
-sigma would be 9.3 mV, and the difference is OTA2's share of that offset, which does not move
-with the gain. No row reads the step yet. A limit on it belongs with an offset sigma near
-0.5 mV, which this design does not have, so the bench is run by hand and the figure is printed
-here. The area row is missed by a factor of three, because the headroom mend below made the
-PMOS loads and the degeneration devices larger and the floorplan still places each instance
-in rows of its own.
+sigma would be 9.3 mV. We have not traced the difference, and a sigma from 40 samples is known
+to about 11 %. No row reads the step yet. A limit on it belongs with an offset sigma near
+0.5 mV, which this design does not have, so the sign-off does not run the bench, and the
+figure here comes from the command above.
 
 ## Rows of our own
 
