@@ -17,6 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import measure, spec
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "vga.toml"
 # A prediction further than this from simulation is a miss of the model
@@ -61,16 +63,14 @@ class Row:
 
 
 def read_config(config=CONFIG):
+    """The configuration, and the [[spec]] rows of the locked limits file it includes."""
     try:
         with open(config, "rb") as handle:
             text = tomllib.load(handle)
-        included = text.get("include")
-        locked = {}
-        if included:
-            with open(ROOT / included, "rb") as handle:
-                locked = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SimulateError(f"{config}: {error}") from None
+    included = text.get("include")
+    locked = spec.read_limits(ROOT / included)[0].get("spec", []) if included else []
     return text, locked
 
 
@@ -79,7 +79,7 @@ def rows(config=CONFIG):
     text, locked = read_config(config)
     benches = {bench["name"] for bench in text.get("bench", [])}
     found = []
-    for source, entries in ((True, locked.get("spec", [])), (False, text.get("spec", []))):
+    for source, entries in ((True, locked), (False, text.get("spec", []))):
         for entry in entries:
             bench, _, _ = entry["figure"].partition(".")
             if bench not in benches:
@@ -130,11 +130,8 @@ def tightest(row, values):
     """The (where, value) of least margin; the earlier one wins a tie."""
     if not values:
         raise SimulateError(f"row {row.name}: no figures")
-    best = values[0]
-    for item in values[1:]:
-        if row.margin(item[1]) < row.margin(best[1]):
-            best = item
-    return best
+    index, _ = measure.pick([(index, row.margin(value)) for index, (_, value) in enumerate(values)], "least")
+    return values[index]
 
 
 class Cores:

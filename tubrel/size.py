@@ -36,7 +36,7 @@ TRIM_STEP = 0.01
 # Nominal VDS of the mirror devices and cascodes under the low-voltage cascode bias
 MIRROR_VDS = 0.2
 LEAST_VDS_UT = 4
-TOLERANCE = 0.25
+TOLERANCE = simulate.TOLERANCE
 # ratios of the gain error rows
 ROW_RATIOS = (1, 3.16, 10)
 # frequencies searched for the -3 dB point
