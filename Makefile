@@ -6,7 +6,7 @@ SETUP_STAMP := build/setup.stamp
 # benches of signoff/vga.toml and the tests' subprocesses call python3 and tubrel by name.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sizes netlist views layout tables signoff test setup clean
+.PHONY: all sizes search netlist views layout tables signoff test setup clean
 .NOTPARALLEL:
 .DELETE_ON_ERROR:
 
@@ -15,6 +15,12 @@ all: netlist layout signoff
 # size the VGA from its specification, and refresh the committed sizes and netlist
 sizes: setup
 	$(VENV)/bin/python -m tubrel.cli size design/vga.yaml --sizes design/vga.sizes.yaml --netlist cells/vga.spice
+
+# search the lengths and targets, write the chosen specification to build/size/search.yaml
+# and the trade table and plot to build/size/search_trade.md and .png. Two passes, as the
+# committed design took (doc/sizing.md, section The search).
+search: setup
+	$(VENV)/bin/python -m tubrel.cli size design/vga.yaml --search --passes 2 --output build/size/search.yaml --trade build/size/search_trade
 
 netlist: setup
 	$(VENV)/bin/python -m tubrel.cli netlist --output build/cells/vga.spice

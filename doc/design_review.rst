@@ -4,7 +4,7 @@ Design review of the VGA
 The plan's design review found fourteen faults (R1 to R14). A second review added the mismatch
 case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
 random draw that no row caught are kept as F1 and F2. A review of the first release's sizes
-and of the next steps added T1 to T11, and the table holds those that are built. This table
+and of the next steps added T1 to T11, and the table holds all of them but T7. This table
 keeps each finding with the fix we built and the test or run that covers it. A finding whose
 part is not built yet names the part, and the row ``tubrel:review:table`` stays in
 ``signoff/pending`` until every finding has a test or a run.
@@ -250,10 +250,10 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        the specification reads it only at maximum gain.
      - degrades the block in its audio band
      - The ``gain`` bench finds the -3 dB point at I1/I2 = 0.5, 1, 3.16 and 10, and a row of
-       our own holds the least of them at 20 kHz. It reads 12.8 to 21.3 kHz after extraction
-       and misses at five corners, always at 0.5, so the row stays in ``signoff/pending``
-       until the sizing search raises OTA1's mirror poles.
-     - ``gain`` bench, row bandwidth_least (pending with its figure);
+       our own holds the least of them at 20 kHz. The hand sizes read 12.8 to 21.3 kHz after
+       extraction, always at 0.5. The searched sizes, with a third of the loads' gate area,
+       read 27.8 to 42.2 kHz, and ``tubrel size`` predicts the least within 25 %.
+     - ``gain`` bench, row bandwidth_least;
        ``tests/test_measure.py`` (the least picked in either order, a missing or repeated
        figure)
    * - T3
@@ -261,9 +261,9 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        0.55 V input common mode.
      - hides a wiring fault
      - Rows of our own hold the gain law at I1/I2 = 1 and 10 and THD at 0 dB at input
-       common modes of 0.45 V and 0.65 V. The healthy block keeps 0.28 dB of margin after
-       extraction, and the fault reads +1.55 dB and 1.81 % at 0.45 V at tt_0c after
-       extraction.
+       common modes of 0.45 V and 0.65 V. The healthy block keeps 0.27 dB of margin after
+       extraction, and the fault fails the row at all six corners (at worst -47.2 dB at
+       ss_0c).
      - ``input_cm`` bench, rows input_cm_gain_error and input_cm_thd;
        ``[[fault]] cascode_gate_on_input``, caught by spec:input_cm_gain_error
    * - T4
@@ -272,9 +272,9 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
      - would block a row; a click on silicon
      - The ``gain_step`` bench ramps I1/I2 from 1 to 10 in 1 ms and back and holds the
        settling after each ramp at 500 µs and the departure with no input at 15 mV, both
-       nominal. After extraction they read at most 24.7 µs and 2.95 mV. The 1 µs step
-       (150.9 to 174.1 mV) is printed with no limit, and the ``dc_step`` bench gives the step
-       over 40 mismatch samples (8.13 mV sigma at tt_0c), with no row.
+       nominal. After extraction they read 0 µs and at most 3.24 mV. The 1 µs step
+       (52.3 to 56.2 mV) is printed with no limit, and the ``dc_step`` bench gives the step
+       over 40 mismatch samples (11.8 mV sigma at tt_0c), with no row.
      - ``gain_step`` bench, rows gain_step_settle and gain_step_glitch;
        ``tests/test_step.py`` (a single-pole step against its hand-worked 1 dB time, on
        synthetic records and through ngspice)
@@ -306,3 +306,34 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        at ten corners. ``make tables FINGER=1`` sweeps any other width into ``build/tables/``.
      - ``tests/test_tables.py`` (size of the committed set, a table for every finger width of
        the sizes file)
+   * - T9
+     - The area row cannot be met with the first release's sizes: their gate area alone is
+       1.36 times the 40,000 µm² row.
+     - stretch row area
+     - ``tubrel size --search`` walks each group's length and target and keeps the least
+       estimated area whose predictions hold the binding rows and our own with margins. Its
+       run from the hand sizes cut the gate area from 54,983 to 21,185 µm² and the drawn
+       block from 121,804 to 66,143 µm². The row is still missed: the floorplan takes about
+       31,000 µm² whatever the sizes, and one finger a device still draws 35,552 µm², so it
+       waits for the common-centroid floorplan.
+     - the search's trade table (``doc/search_trade.md``) and the area row of the sign-off of
+       the searched sizes (``doc/results.md``, section The area row), printed as missed;
+       ``tests/test_search.py``
+   * - T10
+     - The mismatch rows depend on the seed set: a 40-sample worst carries the draw of its
+       seeds, and the project's seeds drew a sigma about 20 % under the kit's.
+     - degrades margin
+     - The search holds 0.2 dB at 2.16 sigma of the Pelgrom spread, not at the seeds' worst.
+       The ``mismatch_seeds`` bench runs the same 40 samples with seeds 1001 to 1040, printed
+       with no row beside the sign-off's seeds 1 to 40.
+     - ``mismatch_seeds`` bench (figures in ``doc/results.md``, section Rows of our own);
+       ``tests/test_mismatch.py`` (the seeds run from the first one given)
+   * - T11
+     - At sf_0c with 1.08 V both native pairs leave saturation, so the gain law and the noise
+       fail there.
+     - a crossing outside the binding corners
+     - Not mended. On the searched sizes it reads -5.68 dB at I1/I2 = 10, a 16.2 dB range and
+       30.4 µVrms after extraction, and the tool predicts OTA1's pair VDS there at 5.5 mV. The
+       point stays under ``tubrel:corners:crossings`` with these figures.
+     - ``crossing_sf_1v08`` and ``crossing_sf_1v08_noise`` benches (run by
+       ``signoff sim``, figures in ``doc/results.md``)

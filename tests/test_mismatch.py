@@ -114,14 +114,39 @@ def test_a_missing_netlist_fails(monkeypatch, tmp_path):
     assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--samples", "1"]) == 1
 
 
-def test_zero_samples_fail(monkeypatch, tmp_path, capsys):
+@pytest.fixture
+def as_signoff(monkeypatch, tmp_path):
+    """The environment that signoff gives a command bench, with a header that has the switch."""
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=0\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/vga.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_zero_samples_fail(as_signoff, capsys):
     assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--samples", "0"]) == 1
     assert "--samples 0 is not a positive count" in capsys.readouterr().err
+
+
+def test_a_seed_under_one_fails(as_signoff, capsys):
+    assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--first-seed", "0"]) == 1
+    assert "--first-seed 0 is not a positive seed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, seeds", [([], [1, 2, 3]), (["--first-seed", "1001"], [1001, 1002, 1003])])
+def test_the_samples_run_the_seeds_from_the_first(as_signoff, monkeypatch, capsys, arguments, seeds):
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        return f"error_r1_db = {len(decks) / 10}\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert mismatch.main([str(ROOT / "benches/gain.sp"), "--figure", "error_r1_db", "--samples", "3",
+                          "--workers", "1", *arguments]) == 0
+    assert [int(re.search(r"^\.option seed=(\d+)$", deck, re.M)[1]) for deck in decks] == seeds
+    assert "samples = 3" in capsys.readouterr().out
 
 
 # second simulation: the kit's own mismatch section with the same seed

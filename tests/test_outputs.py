@@ -1,5 +1,6 @@
 import hashlib
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -129,12 +130,15 @@ def test_the_netlist_command_refuses_a_special_file(tmp_path, capsys):
 
 # refused before the work, naming the field
 
+# the PMOS loads' length, finger and target as the specification file writes them
+LOADS = re.search(r"^  pmos_load: +\{device: pfet_01v8_lvt, (l: [^,]+, finger: 10 um, ic: [^}]+)\}", SPEC.read_text(), re.M)[1]
+
 BEFORE_WORK = [
     ("crossing_temperature", "{process: sf, temp: 0, supply: 1.2 V}", "{process: sf, temp: 25, supply: 1.2 V}",
      "crossings[0]: groups.pair.finger: nfet_03v3_nvt at sf_25c: no table answers for fingers of 10 um"),
-    ("length_past_the_tables", "l: 3.5 um, finger: 10 um, ic: 0.04", "l: 15 um, finger: 10 um, ic: 0.04",
+    ("length_past_the_tables", LOADS, re.sub(r"^l: [^,]+", "l: 15 um", LOADS),
      "groups.pmos_load.l: pfet_01v8_lvt at tt_0c in 10 um fingers"),
-    ("finger_with_no_table", "l: 3.5 um, finger: 10 um, ic: 0.04", "l: 3.5 um, finger: 1 um, ic: 0.04",
+    ("finger_with_no_table", LOADS, LOADS.replace("finger: 10 um", "finger: 1 um"),
      "corners.tt_0c: groups.pmos_load.finger: pfet_01v8_lvt at tt_0c: no table answers for fingers of 1 um"),
     ("supply", "supply: 1.2 V", "supply: 3.3 V", "supply: 3.3 V differs from the corners' 1.2 V"),
     ("input_common_mode", "input_common_mode: 0.55 V", "input_common_mode: 1.0 V",

@@ -159,5 +159,7 @@ def test_accepts_a_condition_at_its_row_or_edge(tmp_path, keys, value, field, ex
 
 def test_reads_an_exponent_without_a_point_as_a_number(tmp_path):
     path = tmp_path / "vga.yaml"
-    path.write_text(COMMITTED.read_text().replace("ic: 0.00053", "ic: 5e-4"))
+    text = COMMITTED.read_text()
+    line = next(line for line in text.splitlines() if line.lstrip().startswith("degeneration:"))
+    path.write_text(text.replace(line, re.sub(r"ic: [^}]+", "ic: 5e-4", line)))
     assert spec.load(path).groups["degeneration"].ic == pytest.approx(5e-4)

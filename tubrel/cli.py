@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, layout, netlist, simulate, size, sizes, spec, spice, tables
+from . import kit, layout, netlist, search, simulate, size, sizes, spec, spice, tables
 
 NETLIST = "build/cells/vga.spice"
 
@@ -38,6 +38,13 @@ def main(argv=None):
                         help="judge the predictions alone, without running the benches on the candidate")
     choose.add_argument("--workers", type=int, help="bench runs at once (default: one a core)")
     choose.add_argument("--candidate", default="build/size", help="the folder for the candidate and its bench runs")
+    choose.add_argument("--search", action="store_true",
+                        help="search the groups' lengths and targets for the least estimated area that holds the "
+                             "rows with margins, and write the chosen specification to --output")
+    choose.add_argument("--output", default="build/size/search.yaml",
+                        help="with --search: the specification file to write, with the chosen lengths and targets")
+    choose.add_argument("--trade", help="with --search: write the trade table (.md) and plot (.png) to this stem")
+    choose.add_argument("--passes", type=int, default=search.PASSES, help="with --search: at most this many passes")
 
     render = commands.add_parser("netlist", help=f"render {NETLIST} from the sizes")
     render.add_argument("--sizes", default="design/vga.sizes.yaml")
@@ -60,6 +67,20 @@ def main(argv=None):
         if arguments.command == "size":
             if arguments.workers is not None and arguments.workers < 1:
                 raise size.SizeError(f"size: --workers {arguments.workers} is not a positive count")
+            if arguments.search:
+                if arguments.passes < 1:
+                    raise size.SizeError(f"size: --passes {arguments.passes} is not a positive count")
+                found, lines = search.build(arguments.specification, arguments.output, arguments.trade,
+                                            workers=arguments.workers, report=lambda line: print(line, flush=True),
+                                            passes=arguments.passes)
+                print("\n".join(lines))
+                if not found.met():
+                    print(f"tubrel: {arguments.specification}: no searched point holds every check, so "
+                          f"{arguments.output} was not written", file=sys.stderr)
+                    return 1
+                print(f"tubrel: wrote {arguments.output}; copy it over {arguments.specification} to adopt it, "
+                      "then run make sizes")
+                return 0
             result = size.build(arguments.specification, arguments.sizes, arguments.netlist,
                                 bench=not arguments.no_bench, workers=arguments.workers,
                                 report=lambda line: print(line, flush=True), candidate=arguments.candidate)

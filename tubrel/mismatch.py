@@ -86,6 +86,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tubrel.mismatch")
     parser.add_argument("deck")
     parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--first-seed", type=int, default=1,
+                        help="the seeds are this one and the next samples - 1 (default 1 to 40)")
     parser.add_argument("--figure", action="append", required=True)
     parser.add_argument("--post", help="a post script to run in each sample's folder, as signoff runs a bench's post")
     parser.add_argument("--workers", type=int, default=2)
@@ -101,6 +103,8 @@ def main(argv=None):
     try:
         if arguments.samples < 1:
             raise MismatchError(f"--samples {arguments.samples} is not a positive count")
+        if arguments.first_seed < 1:
+            raise MismatchError(f"--first-seed {arguments.first_seed} is not a positive seed")
         for path in (header_path, netlist, Path(arguments.deck)):
             if not path.is_file():
                 raise MismatchError(f"{path}: no such file")
@@ -115,7 +119,7 @@ def main(argv=None):
             return spice.figures(text, arguments.figure, f"mismatch sample {seed}")
 
         with ThreadPoolExecutor(max(1, arguments.workers)) as pool:
-            samples = list(pool.map(one, range(1, arguments.samples + 1)))
+            samples = list(pool.map(one, range(arguments.first_seed, arguments.first_seed + arguments.samples)))
         print("\n".join(summary(samples, arguments.figure)))
     except (MismatchError, spice.SpiceError) as error:
         print(f"mismatch: {error}", file=sys.stderr)

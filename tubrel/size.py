@@ -5,7 +5,8 @@ greatest current, at the corner that needs the widest device, in whole fingers. 
 units are then trimmed so that the predicted gain error is centred over the corners. From the
 tables we predict, at every corner, each cell's operating point and headroom, the gain law with
 a mismatch spread from the kit's Pelgrom coefficients, the input noise as a sum over every
-device, and the bandwidth with OTA2's mirror poles. The candidate is then judged by the benches
+device, the bandwidth at every setting with each cell's mirror and source-node poles, and the
+input offset at maximum gain. The candidate is then judged by the benches
 (tubrel/simulate.py) before it replaces the committed sizes.
 """
 
@@ -18,6 +19,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy
+import scipy.optimize
 import yaml
 
 from . import acceptance, ekv, kit, measure, netlist, simulate, sizes, spec, tables
@@ -123,19 +125,21 @@ class Cell:
     poles_a: list = field(default_factory=list)
     poles_b: list = field(default_factory=list)
     input_capacitance: float = 0.0
+    source_zero: float = math.inf
+    source_pole: float = math.inf
+    floored: list = field(default_factory=list)
 
 
-def solve(function, low, high, count=32):
-    """Bisection of a function that rises through zero between low and high."""
-    if function(low) > 0 or function(high) < 0:
+def solve(function, low, high, tolerance=1e-12):
+    """The root of a function that rises through zero between low and high (Brent's method)."""
+    at_low, at_high = function(low), function(high)
+    if at_low > 0 or at_high < 0:
         raise SizeError("no operating point inside the table's range")
-    for _ in range(count):
-        middle = (low + high) / 2
-        if function(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    if at_low == 0:
+        return low
+    if at_high == 0:
+        return high
+    return scipy.optimize.brentq(function, low, high, xtol=tolerance, rtol=1e-12, maxiter=200)
 
 
 def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
@@ -173,7 +177,7 @@ def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
 
         middle = solve(mismatch, tail_node + bump_model.vds_grid[0], min(source - 1e-4, bump_model.vsb_grid[-1]))
         bump_current = bump_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("id",))["id"] * bump["w"]
-        return source, tail_node, drain, bump_current
+        return source, tail_node, drain, bump_current, middle
 
     def excess(log_branch):
         branch = math.exp(log_branch)
@@ -181,7 +185,7 @@ def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
         return 2 * branch + 2 * bump_current - tail
 
     branch = math.exp(solve(excess, math.log(tail * 0.05), math.log(tail * 0.499)))
-    source, tail_node, drain, bump_current = stack(branch)
+    source, tail_node, drain, bump_current, middle = stack(branch)
     if drain - source < least_pair_vds:
         raise HeadroomError(f"{corner}: pair VDS {1e3 * (drain - source):.1f} mV lies under the "
                             f"{1e3 * least_pair_vds:.0f} mV that its table holds")
@@ -195,6 +199,12 @@ def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
     gm = gm_pair * (gm_diode + gds_diode) / into_source
     pair_share = (gm_diode + gds_diode) / into_source
     diode_share = (gm_pair + gmb_pair + gds_pair) / into_source
+    # Each source node carries the gates of its degeneration diode and of one device in each
+    # bump stack. That capacitance bypasses the degeneration, a zero at the diode's conductance
+    # and a pole at the whole conductance into the node, which lifts Gm above their frequency.
+    lower = bump_model.point(bump["l"], source - tail_node, middle - tail_node, tail_node, ("cgg",))["cgg"]
+    upper = bump_model.point(bump["l"], source - middle, supply - middle, middle, ("cgg",))["cgg"]
+    source_capacitance = at_diode["cgg"] * diode["w"] + (lower + upper) * bump["w"]
 
     mirrors = {}
     for name, vds, vsb in (("pmos_load", MIRROR_VDS, 0.0), ("pmos_cascode", MIRROR_VDS, MIRROR_VDS),
@@ -218,8 +228,26 @@ def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
 
     # The diode nodes carry the gates of a diode and its copy. Each cascode's source node is
     # taken as its own gate capacitance, a pole well above the diodes'.
-    load_pole = mirrors["pmos_load"]["gm"] / (2 * mirrors["pmos_load"]["cgg"])
-    nmos_pole = mirrors["nmos_mirror"]["gm"] / (2 * mirrors["nmos_mirror"]["cgg"])
+    def diode_pole(name):
+        """A mirror diode's pole: the conductance of the diode over its own and its copy's gate.
+        Under the low-voltage cascode the diode's VDS is at most its own VGS, which at low
+        currents falls under MIRROR_VDS and adds its gds. Where that VGS falls under the least
+        VDS that the table holds, the diode is read there, which understates gds and so the
+        pole, and the cell names it."""
+        size = ota[name]
+        reader = model(size, corner, folders)
+        vds = MIRROR_VDS
+        for _ in range(8):
+            vgs = reader.vgs_for(size["l"], branch / size["w"], vds, 0.0)
+            vds = max(min(vgs, MIRROR_VDS), reader.vds_grid[0])
+        if vgs < reader.vds_grid[0]:
+            floored.append(f"{name} VGS {1e3 * vgs:.0f} mV read at {1e3 * vds:.0f} mV")
+        at = reader.point(size["l"], vgs, vds, 0.0)
+        return (at["gm"] + at["gds"]) / (2 * at["cgg"])
+
+    floored = []
+    load_pole = diode_pole("pmos_load")
+    nmos_pole = diode_pole("nmos_mirror")
     pcas_pole = (mirrors["pmos_cascode"]["gm"] + mirrors["pmos_cascode"]["gmb"]) / mirrors["pmos_cascode"]["cgg"]
     ncas_pole = (mirrors["nmos_cascode"]["gm"] + mirrors["nmos_cascode"]["gmb"]) / mirrors["nmos_cascode"]["cgg"]
     output_conductance = (mirrors["pmos_cascode"]["gds"] * mirrors["pmos_load"]["gds"]
@@ -229,15 +257,19 @@ def cell(sizes_, corner, supply, common_mode, tail, folders=TABLES):
     return Cell(tail, branch, bump_current, source, tail_node, drain - source, gm, output_conductance, noise,
                 poles_a=[load_pole, pcas_pole, pcas_pole],
                 poles_b=[load_pole, pcas_pole, pcas_pole, nmos_pole, ncas_pole, ncas_pole],
-                input_capacitance=at_pair["cgg"] * pair["w"])
+                input_capacitance=at_pair["cgg"] * pair["w"],
+                source_zero=(gm_diode + gds_diode) / source_capacitance, source_pole=into_source / source_capacitance,
+                floored=floored)
 
 
 def cell_gain(cell_, frequency):
-    """A cell's transconductance at a frequency, with the poles of each mirror path."""
-    s = 2j * math.pi * frequency
-    side_a = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_a])
-    side_b = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_b])
-    return cell_.gm * (side_a + side_b) / 2
+    """A cell's transconductance at a frequency or an array of them, with the poles of each
+    mirror path and the zero and pole of its source nodes."""
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    side_a = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_a], axis=0)
+    side_b = numpy.prod([1 / (1 + s / pole) for pole in cell_.poles_b], axis=0)
+    source = (1 + s / cell_.source_zero) / (1 + s / cell_.source_pole)
+    return cell_.gm * source * (side_a + side_b) / 2
 
 
 # the block
@@ -256,6 +288,11 @@ class Corner:
     sigma_db: dict
     cells2: Cell
     terms: dict
+    bandwidths_khz: dict = field(default_factory=dict)
+    offset_mv: float = math.nan
+
+    def least_bandwidth_khz(self):
+        return min(self.bandwidths_khz.values())
 
 
 def bank_factor(sizes_, corner, reference, tail_node, folders=TABLES):
@@ -301,7 +338,7 @@ def bandwidth(ota1, ota2, load, output_conductance, cells1, cells2):
 
     target = gain(0.0) * 10 ** (-3 / 20)
     grid = numpy.geomspace(*GRID_HZ, 3000)
-    values = numpy.array([gain(frequency) for frequency in grid])
+    values = gain(grid)
     below = numpy.nonzero(values < target)[0]
     if not below.size or below[0] == 0:
         single_pole = cells2 * ota2.gm / (2 * math.pi * load)
@@ -321,9 +358,14 @@ def expected_greatest(count=SAMPLES):
     return float(numpy.trapezoid(x * count * density * cumulative ** (count - 1), x))
 
 
+@lru_cache(maxsize=None)
+def pelgrom(name, length, finger, fingers):
+    return kit.pelgrom(name, length, finger, fingers)
+
+
 def sigma_current(size, gm_id, corner):
     """Relative sigma of a device's drain current from the kit's Pelgrom coefficients."""
-    coefficients = kit.pelgrom(size["device"], size["l"], size["w"] / size["nf"], size["nf"])
+    coefficients = pelgrom(size["device"], size["l"], size["w"] / size["nf"], size["nf"])
     area = size["w"] * size["l"]
     return math.sqrt((gm_id * coefficients.avt) ** 2 + coefficients.abeta ** 2) / math.sqrt(area)
 
@@ -342,16 +384,40 @@ def gain_sigma(sizes_, specification, corner, ota1, ota2, references, folders):
         at = unit_model.point(size["l"], vgs, MIRROR_VDS, 0.0)
         terms.append(sigma_current(size, at["gm"] / at["id"], corner) ** 2 / count)
     for one, count in ((ota1, topology["ota1_cells"]), (ota2, topology["ota2_cells"])):
-        mirror = 0.0
-        for name, weight in (("pmos_load", 2), ("nmos_mirror", 1)):
-            size = sizes_["ota"][name]
-            reader = model(size, corner, folders)
-            vgs = reader.vgs_for(size["l"], one.branch / size["w"], MIRROR_VDS, 0.0)
-            at = reader.point(size["l"], vgs, MIRROR_VDS, 0.0)
-            # each mirror ratio holds two devices, and the output takes half of each ratio's error
-            mirror += weight * 2 * sigma_current(size, at["gm"] / at["id"], corner) ** 2 / 4
-        terms.append(mirror / count)
+        # each mirror ratio holds two devices, and the output takes half of each ratio's error
+        terms.append(mirror_ratios(sizes_, corner, one.branch, folders) / 4 / count)
     return math.sqrt(sum(terms))
+
+
+def mirror_ratios(sizes_, corner, branch, folders):
+    """Summed variance of a cell's three mirror ratios at a branch current: two PMOS ratios and
+    the NMOS one, each the difference of two devices."""
+    total = 0.0
+    for name, ratios in (("pmos_load", 2), ("nmos_mirror", 1)):
+        size = sizes_["ota"][name]
+        reader = model(size, corner, folders)
+        vgs = reader.vgs_for(size["l"], branch / size["w"], MIRROR_VDS, 0.0)
+        at = reader.point(size["l"], vgs, MIRROR_VDS, 0.0)
+        total += ratios * 2 * sigma_current(size, at["gm"] / at["id"], corner) ** 2
+    return total
+
+
+def cell_offset(sizes_, corner, one, common_mode, folders):
+    """Input-referred offset sigma of one cell in V. The pair's and the degeneration diode's
+    threshold steps reach the input one to one, since the diode's VGS is in series with the
+    pair's, and their current-factor steps through I/gm of the device. The mirrors' ratio
+    errors add to the branch current at the output: two PMOS ratios and the NMOS one, each of
+    two devices, referred back through the cell's Gm."""
+    ota = sizes_["ota"]
+    total = 0.0
+    for name, vgs, vds, vsb in (("pair", common_mode - one.source, one.pair_vds, one.source),
+                                ("degeneration", one.source - one.tail_vds, one.source - one.tail_vds, one.tail_vds)):
+        size = ota[name]
+        at = model(size, corner, folders).point(size["l"], vgs, vds, vsb)
+        gm_id = at["gm"] / at["id"]
+        total += 2 * (sigma_current(size, gm_id, corner) / gm_id) ** 2
+    total += mirror_ratios(sizes_, corner, one.branch, folders) * (one.branch / one.gm) ** 2
+    return math.sqrt(total)
 
 
 def predict(sizes_, specification, corner, supply=None, folders=TABLES, mismatch=True):
@@ -388,15 +454,25 @@ def predict(sizes_, specification, corner, supply=None, folders=TABLES, mismatch
     ota1 = cells[top]
     output_noise = cells1 * ota1.noise + cells2 * ota2.noise
     noise = math.sqrt(integrate(output_noise / (cells1 * ota1.gm) ** 2, specification.band)) * 1e6
+    # OTA1's mirror poles follow its current, so the bandwidth is found at every setting
     load = specification.load + ota2.input_capacitance
-    conductance = cells1 * ota1.output_conductance + cells2 * ota2.output_conductance
-    bandwidth_khz = bandwidth(ota1, ota2, load, conductance, cells1, cells2) / 1e3
+    bandwidths = {ratio: bandwidth(one, ota2, load, cells1 * one.output_conductance + cells2 * ota2.output_conductance,
+                                   cells1, cells2) / 1e3 for ratio, one in cells.items()}
+
+    offset_mv = math.nan
+    if mismatch:
+        # OTA1's three cells average their offsets, and OTA2's reaches the input divided by the gain
+        gain = cells1 * ota1.gm / (cells2 * ota2.gm)
+        offset_mv = 1e3 * math.sqrt(
+            cell_offset(sizes_, corner, ota1, specification.common_mode, folders) ** 2 / cells1
+            + cell_offset(sizes_, corner, ota2, specification.common_mode, folders) ** 2 / cells2 / gain ** 2)
 
     iin1 = top * iin2
     bias = 3 * iin2 * topology["sink_units"] / topology["iin2_reference_units"]
     drawn = sum(count * (4 * one.branch + 2 * one.bump) for count, one in ((cells1, ota1), (cells2, ota2)))
     supply_ua = (iin1 + iin2 + bias + drawn) * 1e6
-    return Corner(corner, supply, tails, cells, errors, range_db, noise, bandwidth_khz, supply_ua, sigma, ota2, terms)
+    return Corner(corner, supply, tails, cells, errors, range_db, noise, bandwidths[top], supply_ua, sigma, ota2, terms,
+                  bandwidths, offset_mv)
 
 
 # the whole step
@@ -482,6 +558,8 @@ def predictions(result):
         found["supply_current", name] = corner.supply_ua
         found["gain_range", name] = corner.range_db
         found["bandwidth", name] = corner.bandwidth_khz
+        found["bandwidth_least", name] = corner.least_bandwidth_khz()
+        found["offset_sigma", name] = corner.offset_mv
         found["input_noise", name] = corner.noise_uvrms
         for ratio, row in zip(ROW_RATIOS, ("gain_error_r1", "gain_error_r3p16", "gain_error_r10")):
             error = corner.errors[ratio]
@@ -542,6 +620,20 @@ def worker_pool(workers):
         signal.pthread_sigmask(signal.SIG_SETMASK, held)
 
 
+class Serial:
+    """A pool of one, this process."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        return False
+
+    @staticmethod
+    def map(function, jobs):
+        return list(map(function, jobs))
+
+
 def run(specification, folders=TABLES, workers=None):
     corners = list(specification.corners)
     points = [{"name": name, "table": name, "supply": specification.corners[name]["supply"],
@@ -550,8 +642,9 @@ def run(specification, folders=TABLES, workers=None):
                for point in specification.crossings]
     workers = workers or min(len(points), os.cpu_count() or 1)
 
-    # Leaving the block terminates the workers, also on an interrupt.
-    with worker_pool(workers) as pool:
+    # Leaving the block terminates the workers, also on an interrupt. One worker sizes in
+    # this process, as each worker of the search does.
+    with (worker_pool(workers) if workers > 1 else Serial()) as pool:
         def each_corner(sizes_, mismatch):
             jobs = [(sizes_, specification, corner, None, folders, mismatch) for corner in corners]
             return dict(zip(corners, pool.map(predict_job, jobs)))
@@ -633,12 +726,17 @@ def report(result, supply_limit_ua=None):
     lines.append(f"ota1_tail_unit  {tail_unit['device']:15s} {tail_unit['w']:7.2f} {tail_unit['l']:7.2f} "
                  f"{tail_unit['nf']:3d}   trim {100 * (result.trim - 1):+.2f} %")
     lines.append("")
-    lines.append("corner   noise/uV  bw/kHz  range/dB  err r1/dB  r3.16    r10    sigma/dB  supply/uA")
+    lines.append("corner   noise/uV  bw/kHz  least/kHz  range/dB  err r1/dB  r3.16    r10    sigma/dB  offset/mV  supply/uA")
     for name, corner in result.corners.items():
         first, middle, last = (corner.errors[ratio] for ratio in ROW_RATIOS)
-        lines.append(f"{name:8s} {corner.noise_uvrms:8.2f} {corner.bandwidth_khz:7.1f} {corner.range_db:8.2f} "
-                     f"{first:+9.2f} {middle:+7.2f} {last:+7.2f} "
-                     f"{max(corner.sigma_db.values()):8.3f} {corner.supply_ua:9.2f}")
+        lines.append(f"{name:8s} {corner.noise_uvrms:8.2f} {corner.bandwidth_khz:7.1f} {corner.least_bandwidth_khz():10.1f} "
+                     f"{corner.range_db:8.2f} {first:+9.2f} {middle:+7.2f} {last:+7.2f} "
+                     f"{max(corner.sigma_db.values()):8.3f} {corner.offset_mv:10.2f} {corner.supply_ua:9.2f}")
+    for name, corner in result.corners.items():
+        for ratio, one in corner.cells.items():
+            for text in one.floored:
+                lines.append(f"note: {name} at I1/I2 = {ratio:g}: OTA1's {text}, the table's least VDS, "
+                             "which understates the pole")
     k = expected_greatest()
     high, low = worst_errors(result.corners.values(), k)
     lines.append(f"worst gain error of {SAMPLES} mismatch samples (mean greatest {k:.2f} sigma): {high:+.2f} / {low:+.2f} dB")

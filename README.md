@@ -23,6 +23,7 @@ The two commands that a fresh machine needs are `make`, which builds the VGA and
 | --- | --- |
 | `make` (`make all`) | runs `netlist`, `layout` and `signoff` in that order |
 | `make sizes` | runs `tubrel size design/vga.yaml`, which sizes the VGA, runs the benches on the candidate at the six corners, prints predicted against simulated figures, and writes `design/vga.sizes.yaml` and `cells/vga.spice` when nothing binding misses (1 min 45 s on 8 cores from `time make sizes`, and 5 min 29 s on 2 from the same `tubrel size` under `taskset -c 0,1`, with the environment in place) |
+| `make search` | runs `tubrel size design/vga.yaml --search --passes 2`, which walks each group's length and inversion target and keeps the sizes of least estimated area whose predictions hold every binding row and our own rows with margins; it writes the chosen specification to `build/size/search.yaml` and the trade table and plot to `build/size/search_trade.md` and `.png` (see `doc/sizing.md`, section The search, for the run behind the committed design and its table in `doc/search_trade.md`) |
 | `make netlist` | renders `build/cells/vga.spice` from `design/vga.sizes.yaml` and the templates |
 | `make views` | renders the committed `cells/vga.spice`, after a change of sizes or templates |
 | `make layout` | draws `build/layout/vga.gds` with Magic from `build/cells/vga.spice` |
@@ -42,7 +43,7 @@ The make targets call the `tubrel` command line, which can also be run alone as 
 
 | Command | Options (default) |
 | --- | --- |
-| `tubrel size` | the specification file (`design/vga.yaml`), `--sizes` (`design/vga.sizes.yaml`), `--netlist` (`cells/vga.spice`), `--candidate` folder (`build/size`), `--no-bench`, `--workers` (one a core) |
+| `tubrel size` | the specification file (`design/vga.yaml`), `--sizes` (`design/vga.sizes.yaml`), `--netlist` (`cells/vga.spice`), `--candidate` folder (`build/size`), `--no-bench`, `--workers` (one a core); `--search` with `--output` (`build/size/search.yaml`), `--trade` (a stem for the table and plot) and `--passes` (3) |
 | `tubrel netlist` | `--sizes` (`design/vga.sizes.yaml`), `--output` (`build/cells/vga.spice`) |
 | `tubrel layout` | `--netlist` (`build/cells/vga.spice`), `--output` folder (`build/layout`) |
 | `tubrel tables` | `--device`, `--corner` and `--finger`, each repeatable (every device and corner, and each device's committed finger widths), `--output` (`tests/cases/tables`, or `build/tables` with `--finger`), `--workers` (one a core) |
