@@ -1,29 +1,9 @@
-"""`tubrel size --search`: the lengths and inversion targets of least estimated area whose
-predictions hold every binding row and our own rows with a margin.
-
-The search is a coordinate search. It starts from the specification file's lengths and
-targets and takes one group at a time, in the order of SEARCHED. For that group it sizes the
-VGA (size.run, the same step as `tubrel size`) at every swept length of the group's tables that
-lies inside the device's model bins and at every target of IC_GRID, with the other groups held.
-Among the points that meet every check it keeps the one of least estimated area. While no point
-has met, it keeps the one of greatest tightest margin, which walks towards the rows. It stops
-after a pass over every group that changes nothing, or after PASSES passes. A coordinate search
-can miss a point that needs two groups to move at once, and it says which points it sized.
-
-The checks, each a margin as a share of its row's limit (negative where it misses):
-- every gain error row, at the worst of 40 mismatch samples (the error moved out by 2.16 sigma
-  of the Pelgrom spread), with GAIN_MARGIN_DB left to the limit;
-- the input noise with NOISE_MARGIN of the limit left;
-- the least bandwidth over the four settings with BANDWIDTH_MARGIN of the bandwidth row's
-  limit above it;
-- supply current, gain range and bandwidth at maximum gain, against their limits;
-- the input offset sigma at maximum gain, OFFSET_MARGIN under the stretch row's limit;
-- the tail and pair VDS of OTA1 at least 4 UT at every corner and crossing point.
-Rows that the model does not predict (THD, PSRR, area, input current, the input common mode
-and gain step rows) are not held by the search; the benches judge them afterwards.
-
-Ties in area are broken by the greater tightest margin, then by the lengths and targets in
-the order of SEARCHED, so the same file gives the same sizes in any order of evaluation.
+"""`tubrel size --search`: a coordinate search of each group's length and inversion target for
+the sizes of least estimated area whose predictions hold every binding row and our own rows
+with margins. One group at a time, it sizes the VGA with size.run at every length of the
+group's table inside its model bins and every target of IC_GRID, and keeps the best point
+(`better`), until a pass moves no group or PASSES passes have run. The checks and their margins
+are in `margins`, and doc/sizing.md (section The search) explains them.
 """
 
 import csv

@@ -136,14 +136,13 @@ steps lost it. The mismatch rows and the offset sigma moved because the samples 
 (see Over mismatch below). The area is 2.4 % above the hand sizes' layout, with the 41st
 finger of the loads and copies.
 
-The sections below give the figures of the sign-off of the tables-per-finger sizes, on the
-extracted layout (Magic, parasitic capacitance), as written to
-`build/signoff/vga/spec/values.csv` and the command benches' logs. The noise contributions, the
-headroom, the bump ratio, the crossing attempts, the sf_0c point at 1.08 V and the planted
-faults' figures were not measured by that sign-off. They are kept from the hand sizes, taken
-before `tubrel size` on the tree of commit 91a7d9b, and each section says so. Figures marked as
-schematic come from `signoff sim signoff/vga.toml BENCH --schematic --corner CORNER` on that
-tree.
+The sections below give the figures of the sign-off of the searched sizes, on the extracted
+layout (Magic, parasitic capacitance), as written to `build/signoff/vga/spec/values.csv` and the
+command benches' logs, and name the commands of the figures that the sign-off does not run. The
+noise contributions, the headroom, the bump ratio and the crossing attempts are kept from the
+hand sizes, taken before `tubrel size` on the tree of commit 91a7d9b, and each section says so.
+Figures marked as schematic come from `signoff sim signoff/vga.toml BENCH --schematic --corner
+CORNER` on that tree.
 
 ## Specification rows after extraction
 
@@ -514,3 +513,10 @@ is within 0.05 % of four 10 µm fingers (`tests/test_tables.py`). The 40 µm fin
 committed table of its own, and the tables test checks that every finger width of the sizes
 file has a table, so the expected failure on the finger width is gone. The PMOS loads stay in
 10 µm fingers, because 40 µm p-diffusion fails LU.3.
+
+`tubrel size` then reproduced the hand sizes from their targets, and `tubrel size --search`
+replaced the lengths and targets of seven groups (Sizing the VGA with `tubrel size`, section
+The search). It shortened the PMOS loads to 310/2, which lifted the least bandwidth over the
+gain settings above 20 kHz, and shrank the degeneration diodes, the NMOS mirrors and the bank
+units, which cut the gate area to 39 % of the hand sizes' and spent most of the margin over
+mismatch.
