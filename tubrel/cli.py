@@ -43,7 +43,7 @@ def main(argv=None):
                              "rows with margins, and write the chosen specification to --output")
     choose.add_argument("--output", default="build/size/search.yaml",
                         help="with --search: the specification file to write, with the chosen lengths and targets")
-    choose.add_argument("--trade", help="with --search: write the trade table (.md) and plot (.png) to this stem")
+    choose.add_argument("--trade", help="with --search: write the trade table (.md), its plot (.png) and every sized point (.csv) to this stem")
     choose.add_argument("--passes", type=int, default=search.PASSES, help="with --search: at most this many passes")
 
     render = commands.add_parser("netlist", help=f"render {NETLIST} from the sizes")
