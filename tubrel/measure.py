@@ -1,6 +1,7 @@
 """Figures that ngspice does not print directly: THD from a coherent FFT of a transient record,
-input-referred noise integrated over a band from a .noise spectrum, the settling and output
-departure of a gain step, and the least or worst of figures that a deck printed.
+input-referred noise integrated over a band from a .noise spectrum, the settling of a gain step
+against the DC operating point at its new setting and the output's departure with no input,
+and the least or worst of figures that a deck printed.
 
 signoff runs `python3 -m tubrel.measure thd|noise|contributions|step|pick ...` as a bench's post script.
 It starts in the project's root, and the files that the deck wrote are read from $SIGNOFF_DIR.
@@ -22,9 +23,9 @@ from . import spice
 # relative tolerance on sample times and band edges, well above wrdata's ten digits
 TIME_TOLERANCE = 1e-6
 
-# A control change shorter than this is a step, and a longer one a ramp
-STEP_SECONDS = 10e-6
-# the last part of a hold whose mean is taken as the settled level
+# A control change at least this long is a ramp, which the rows judge, and a shorter one an edge
+RAMP_SECONDS = 100e-6
+# the last part of a hold whose mean is taken as the output's level with no input
 WINDOW_SECONDS = 100e-6
 BAND_DB = 1.0
 
@@ -216,17 +217,15 @@ def changes(times, control):
     return found
 
 
-def settling(times, departure, start, end, window=WINDOW_SECONDS, band_db=BAND_DB):
-    """Seconds after `start` until the departure stays within band_db of its final value, the
-    mean over the last `window` before `end`. A departure still outside at `end` reads as the
-    whole hold."""
+def settling(times, departure, start, end, final, band_db=BAND_DB):
+    """Seconds after `start` until the departure stays within band_db of `final`. A departure
+    still outside at `end` reads as the whole hold."""
     times = numpy.asarray(times, dtype=float)
     departure = numpy.asarray(departure, dtype=float)
     inside = (times >= start) & (times <= end)
     held, values = times[inside], departure[inside]
-    if end - start < 2 * window or len(held) < 3:
+    if len(held) < 3:
         raise MeasureError(f"the hold from {start * 1e6:.1f} to {end * 1e6:.1f} us is too short to settle in")
-    final = numpy.mean(values[held >= end - window])
     if final == 0:
         raise MeasureError(f"the departure settles to zero after {start * 1e6:.1f} us, so there is no level to settle to")
 
@@ -245,45 +244,89 @@ def settling(times, departure, start, end, window=WINDOW_SECONDS, band_db=BAND_D
     return held[last] + fraction * (held[last + 1] - held[last]) - start
 
 
-def step_figures(signal, quiet, window=WINDOW_SECONDS):
-    """Settling after each ramp of a record with a DC input, and the output's greatest departure
-    from its settled level in a record with none, over its ramps and over its steps. Each record
-    holds time, the control, out and vref, in that order."""
-    times, control, out, reference = (numpy.asarray(column, dtype=float) for column in numpy.asarray(signal).T)
-    ramps = [change for change in changes(times, control) if change[1] - change[0] >= STEP_SECONDS]
-    rising = [change for change in ramps if change[3] > change[2]]
-    falling = [change for change in ramps if change[3] < change[2]]
-    if not rising or not falling:
-        raise MeasureError("the signal record needs a ramp up and a ramp down of the control")
-    departure = out - reference
-    settle = {"up": 0.0, "down": 0.0}
-    for index, (start, end, before, after) in enumerate(ramps):
-        hold_end = ramps[index + 1][0] if index + 1 < len(ramps) else times[-1]
-        key = "up" if after > before else "down"
-        settle[key] = max(settle[key], settling(times, departure, end, hold_end, window))
+def operating_points(record):
+    """(setting, departure, law) for each row of a DC record of the sweep, the control, out,
+    vref and the input: the output's departure from vref, and the input times the setting."""
+    record = numpy.asarray(record, dtype=float)
+    if record.ndim != 2 or record.shape[1] != 5:
+        raise MeasureError("the DC record needs five columns: the sweep, the control, out, vref and the input")
+    return [(setting, out - reference, setting * drive) for _, setting, out, reference, drive in record]
 
-    times, control, out, _ = (numpy.asarray(column, dtype=float) for column in numpy.asarray(quiet).T)
+
+def within(value, reference, band_db=BAND_DB):
+    """Whether a value lies within band_db of a reference of the same sign."""
+    ratio = value / reference
+    return 10 ** (-band_db / 20) <= ratio <= 10 ** (band_db / 20)
+
+
+def target(points, setting):
+    """The DC departure at a setting, the law's, and whether the two lie within BAND_DB."""
+    for found, departure, law in points:
+        if abs(found - setting) <= TIME_TOLERANCE * abs(setting):
+            if law == 0:
+                raise MeasureError(f"the DC input is zero at I1/I2 = {setting:g}, so the law gives no departure")
+            return departure, law, within(departure, law)
+    raise MeasureError(f"the DC record holds no operating point at I1/I2 = {setting:g}")
+
+
+def kind(change):
+    """'ramp' for a change judged by the rows, else the edge's length, such as '10us'."""
+    start, end, _, _ = change
+    return "ramp" if end - start >= RAMP_SECONDS else f"{(end - start) * 1e6:.3g}us"
+
+
+def same_change(one, other):
+    """Whether two changes start and end within a microsecond and join the same settings."""
+    return all(abs(a - b) <= 1e-6 for a, b in zip(one[:2], other[:2])) and \
+        all(abs(a - b) <= TIME_TOLERANCE * abs(b) for a, b in zip(one[2:], other[2:]))
+
+
+def step_figures(signal, quiet, dc, window=WINDOW_SECONDS):
+    """Settling after each ramp and edge of the record with a DC input, and the output's
+    greatest departure in the record with none. The transient records hold time, the control,
+    out and vref, and the DC record the operating points at both settings."""
+    points = operating_points(dc)
+    times, control, out, reference = (numpy.asarray(column, dtype=float) for column in numpy.asarray(signal).T)
     found = changes(times, control)
-    ramps = [change for change in found if change[1] - change[0] >= STEP_SECONDS]
-    steps = [change for change in found if change[1] - change[0] < STEP_SECONDS]
-    if not ramps or not steps:
-        raise MeasureError("the quiet record needs ramps of the control followed by steps")
-    if steps[0][0] < ramps[-1][1]:
-        raise MeasureError("the quiet record's steps must follow its ramps")
-    first, stop = ramps[0][0], steps[0][0]
-    before = times < first
-    if not before.any():
-        raise MeasureError("the quiet record holds no settled level before its first ramp")
-    level = numpy.mean(out[before])
-    span = (times >= first) & (times < stop)
-    glitch = numpy.max(numpy.abs(out[span] - level))
-    held = (times >= stop - window) & (times < stop)
-    if not held.any():
-        raise MeasureError("the quiet record holds no settled level before its first step")
-    step_level = numpy.mean(out[held])
-    step_glitch = numpy.max(numpy.abs(out[times >= stop] - step_level))
-    return {"settle_up_us": 1e6 * settle["up"], "settle_down_us": 1e6 * settle["down"],
-            "settle_us": 1e6 * max(settle.values()), "glitch_mv": 1e3 * glitch, "step_glitch_mv": 1e3 * step_glitch}
+    if not any(kind(change) == "ramp" and change[3] > change[2] for change in found) or \
+            not any(kind(change) == "ramp" and change[3] < change[2] for change in found):
+        raise MeasureError("the signal record needs a ramp up and a ramp down of the control")
+
+    # Each change is timed against the DC point at the setting after it. A DC point off the
+    # law by more than the band means a stuck or broken loop, so that change never settles.
+    figures = {}
+    departure = out - reference
+    for index, (start, end, before, after) in enumerate(found):
+        final, law, lawful = target(points, after)
+        setting = f"r{after:g}".replace(".", "p")
+        figures[f"dc_{setting}_mv"] = 1e3 * final
+        figures[f"law_{setting}_mv"] = 1e3 * law
+        hold_end = found[index + 1][0] if index + 1 < len(found) else times[-1]
+        seconds = settling(times, departure, end, hold_end, final) if lawful else hold_end - end
+        name = kind(found[index])
+        key = f"settle_{'up' if after > before else 'down'}_us" if name == "ramp" else f"settle_{name}_us"
+        figures[key] = max(figures.get(key, 0.0), 1e6 * seconds)
+    figures["settle_us"] = max(figures["settle_up_us"], figures["settle_down_us"])
+
+    # with no input, the departure over the ramps and over each length of edge, each from the
+    # output's level before the first change of its kind
+    times, control, out, _ = (numpy.asarray(column, dtype=float) for column in numpy.asarray(quiet).T)
+    quiet_found = changes(times, control)
+    if len(quiet_found) != len(found) or not all(same_change(one, other) for one, other in zip(quiet_found, found)):
+        raise MeasureError("the quiet record's control does not follow the signal record's")
+    firsts = {}
+    for change in quiet_found:
+        firsts.setdefault(kind(change), change[0])
+    starts = sorted(firsts.values())
+    for name, first in firsts.items():
+        held = (times >= first - window) & (times < first)
+        if first - window < times[0] or not held.any():
+            raise MeasureError(f"the quiet record holds no settled level before {first * 1e6:.1f} us")
+        later = [start for start in starts if start > first]
+        span = (times >= first) & (times < (later[0] if later else math.inf))
+        glitch = numpy.max(numpy.abs(out[span] - numpy.mean(out[held])))
+        figures["glitch_mv" if name == "ramp" else f"glitch_{name}_mv"] = 1e3 * glitch
+    return figures
 
 
 def pick(values, how):
@@ -344,9 +387,10 @@ def main(argv=None):
     summary = commands.add_parser("contributions", help="noise of each device group from a .noise summary")
     summary.add_argument("log", nargs="?", default="run.log")
 
-    step = commands.add_parser("step", help="settling and output departure of a gain step from two wrdata records")
+    step = commands.add_parser("step", help="settling and output departure of a gain step from three wrdata records")
     step.add_argument("signal", help="time, control, out and vref with a DC input")
-    step.add_argument("quiet", help="the same with no input, the ramps followed by steps")
+    step.add_argument("quiet", help="the same with no input")
+    step.add_argument("dc", help="the sweep, control, out, vref and input at the DC operating points")
 
     choose = commands.add_parser("pick", help="the least, greatest or worst of figures a run printed")
     choose.add_argument("how", choices=("least", "greatest", "worst"))
@@ -377,9 +421,16 @@ def main(argv=None):
             spectrum = read_columns(folder() / arguments.spectrum, 2)
             print(f"vn_uvrms = {1e6 * integrate(spectrum[:, 0], spectrum[:, 1], low, high):.6g}")
         elif arguments.command == "step":
-            figures = step_figures(read_columns(folder() / arguments.signal, 4), read_columns(folder() / arguments.quiet, 4))
+            figures = step_figures(read_columns(folder() / arguments.signal, 4), read_columns(folder() / arguments.quiet, 4),
+                                   read_columns(folder() / arguments.dc, 5))
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
+            for name in figures:
+                if name.startswith("dc_"):
+                    found, law = figures[name], figures["law_" + name[3:]]
+                    if not within(found, law):
+                        print(f"not settled: the DC departure at {name[3:-3]} is {found:.4g} mV against "
+                              f"{law:.4g} mV of the law, more than {BAND_DB:g} dB apart")
         elif arguments.command == "pick":
             path = folder() / arguments.log
             if not path.is_file():
