@@ -4,11 +4,13 @@ Design review of the VGA
 The plan's design review found fourteen faults (R1 to R14). A second review added the mismatch
 case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
 random draw that no row caught are kept as F1 and F2. A review of the first release's sizes
-and of the next steps added T1 to T11, and the table holds all of them but T7. This table
+and of the next steps added T1 to T11, and the table holds all of them but T7. A review of the
+searched sizes added U1 to U14, and the table holds U1, U2, U8 and U14 so far. This table
 keeps each finding with the fix we built and the test or run that covers it. A finding whose
 part is not built yet names the part, and the row ``tubrel:review:table`` stays in
 ``signoff/pending`` until every finding has a test or a run.
-Figures quoted here come from the sign-off run described in ``doc/results.md``.
+Figures quoted here come from the sign-off run described in ``doc/results.md``, unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +339,57 @@ Figures quoted here come from the sign-off run described in ``doc/results.md``.
        point stays under ``tubrel:corners:crossings`` with these figures.
      - ``crossing_sf_1v08`` and ``crossing_sf_1v08_noise`` benches (run by
        ``signoff sim``, figures in ``doc/results.md``)
+   * - U1
+     - The gain-step settling row read 0 µs on every netlist of a random fault draw, including
+       one whose output sat at 1.16 V at I1/I2 = 10, because it timed the settling against the
+       output's own final value.
+     - a row that cannot fail
+     - The ``gain_step`` deck first solves the DC operating points at I1/I2 = 1 and 10 with the
+       same 10 mV input, and the settling after each ramp is timed against the DC departure at
+       the new setting. That departure must itself lie within 1 dB of the input times the
+       setting, or the ramp reads as not settled, the whole 1.5 ms hold after it. The healthy
+       block reads 0 µs, since it follows both 1 ms ramps to within 1 dB. The NMOS mirror diode
+       of every cell drawn twice as wide puts the output 615 to 620 mV above vref at
+       I1/I2 = 10 and reads 1,500 µs at all six corners (``signoff sim signoff/vga.toml
+       gain_step`` on a copy with ``tests/faults/nmos_diode_wide.patch`` applied, commit
+       7c32c80).
+     - ``gain_step`` bench, row gain_step_settle; ``[[fault]] nmos_diode_wide``, caught by
+       spec:gain_step_settle; ``tests/test_step.py`` (settling just inside and past 500 µs, a
+       DC point just inside and past 1 dB of the law in both directions, an output stuck where
+       it was and one stuck at a rail, unequal ramps in both orders, missing and garbled
+       records, a single pole against its closed-form 1 dB time, and an RC step in ngspice)
+   * - U2
+     - With the cascode bias's PMOS source diode-connected, vcn rises with process and
+       temperature, OTA1's diode-side NMOS cascode loses its VDS at ff_50c, and PSRR falls to
+       34 dB at I1/I2 = 0.5. Only the stretch row printed it.
+     - hides a bias fault
+     - The ``psrr_settings`` bench reads the rejection at 1 kHz at I1/I2 = 0.5, 1, 3.16 and 10,
+       and our own binding row holds the least at 50 dB. The healthy block reads 61.8 to
+       63.4 dB, always least at 0.5. The fault reads 33.9 dB at ff_50c and misses at four of
+       the six corners (``signoff sim signoff/vga.toml psrr_settings`` on a copy with the
+       patch applied, commit 7c32c80).
+     - ``psrr_settings`` bench, row psrr_every_setting; ``[[fault]] bias_source_diode``, caught
+       by spec:psrr_every_setting
+   * - U8
+     - Settling held to the ideal law would flag the healthy block, whose departure at
+       I1/I2 = 10 sits 0.8 to 1.0 dB under ten times its departure at 1.
+     - would fail a healthy design
+     - The transient is held to the DC point at the new setting, and only that DC point to the
+       law, each setting on its own. The healthy block's DC departure at I1/I2 = 10 lies 0.59
+       to 0.92 dB under the law and at 1 within 0.3 dB of it, so the check keeps 0.08 dB at
+       ff_50c, its tightest corner.
+     - ``gain_step`` bench (the DC points are printed as ``dc_r1_mv`` and ``dc_r10_mv`` beside
+       the law's ``law_r1_mv`` and ``law_r10_mv``); ``tests/test_step.py``
+   * - U14
+     - The PMOS cascode under the inverting side's copy drawn twice as wide passed every row
+       that the random draw tried. The review read the systematic offset at I1/I2 = 10 moving
+       from -0.27 to -1.21 mV and the 1 ms ramp's departure from 3.0 to 11.2 mV at ff_50c.
+     - degrades margins, no row bounded it
+     - No row was added for it. On the extracted layout at ff_50c the offset at I1/I2 = 10
+       moves from -0.37 to -1.40 mV and the departure from 3.04 to 11.23 mV, still inside
+       the 15 mV row. U1's DC point then catches it: the departure at I1/I2 = 10 falls to 80.2
+       to 84.4 mV, 1.47 to 1.92 dB under the law, so the settling row fails at all six corners
+       (``signoff sim signoff/vga.toml gain_step`` and ``offset --samples 0`` on a copy with
+       ``tests/faults/copy_cascode_wide.patch`` applied, commit 7c32c80). The healthy block
+       keeps 0.08 dB on that check at ff_50c, so the catch is narrow.
+     - ``[[fault]] copy_cascode_wide``, caught by spec:gain_step_settle

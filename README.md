@@ -58,7 +58,7 @@ The sizes that `tubrel size` writes live in `design/vga.sizes.yaml`, a generated
 
 The project needs `signoff`, a sign-off command that is installed on the project's machines and is not a Python package. `make` ends with `signoff run signoff/vga.toml`, and the last line it prints is the verdict. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in `signoff/pending`, one row for each open item. The specification's corners and limits are in `signoff/vga.limits.toml`, and `signoff help` explains the rest.
 
-Besides the specification's rows, `signoff/vga.toml` holds binding rows of our own. The gain error and THD must hold in each of 40 fixed-seed mismatch samples at every corner (`python3 -m tubrel.mismatch`). The gain rows must also hold at crossing points outside the six corners, namely the kit's sf and fs sections at 0 and 50 °C and ss_0c and ff_50c at 1.08 V (`python3 -m tubrel.crossings`). The DC input current must stay under 1 nA. The least bandwidth over I1/I2 = 0.5, 1, 3.16 and 10 must be at least 20 kHz. The gain law and THD must hold at input common modes of 0.45 V and 0.65 V (`input_cm` bench), and a 1 ms ramp of I1/I2 from 1 to 10 and back must settle within 500 µs and move the output by at most 15 mV with no input (`gain_step` bench).
+Besides the specification's rows, `signoff/vga.toml` holds binding rows of our own. The gain error and THD must hold in each of 40 fixed-seed mismatch samples at every corner (`python3 -m tubrel.mismatch`). The gain rows must also hold at crossing points outside the six corners, namely the kit's sf and fs sections at 0 and 50 °C and ss_0c and ff_50c at 1.08 V (`python3 -m tubrel.crossings`). The DC input current must stay under 1 nA. The least bandwidth over I1/I2 = 0.5, 1, 3.16 and 10 must be at least 20 kHz. The supply rejection at 1 kHz must be at least 50 dB at each of the same four settings (`psrr_settings` bench), beside the specification's stretch row at 1 and 10. The gain law and THD must hold at input common modes of 0.45 V and 0.65 V (`input_cm` bench). With a 10 mV input, a 1 ms ramp of I1/I2 from 1 to 10 and back must settle within 500 µs, timed until the output stays within 1 dB of the DC operating point solved at the new setting, and that DC point must itself lie within 1 dB of the input times the setting, or the ramp counts as not settled. With no input the same ramps must move the output by at most 15 mV (`gain_step` bench).
 
 The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PDK_ROOT` come with the machine image.
 
@@ -70,7 +70,7 @@ The other tools (ngspice, Magic, Netgen and KLayout) and the sky130A PDK in `$PD
 | `templates/cells/` | Jinja2 templates of the SPICE cells |
 | `templates/tables/` | the Jinja2 template of the device sweep deck |
 | `cells/` | the rendered netlist, committed |
-| `benches/` | ngspice testbenches: `supply`, `gain`, `thd`, `noise`, `psrr`, `offset`, `input`, `input_cm`, `gain_step` and `gain_law` (the mismatch samples) for the specification and our own rows, `dc_step` for the output step over mismatch, and `headroom`, `bump` and `noise_devices` for characterisation on the schematic |
+| `benches/` | ngspice testbenches: `supply`, `gain`, `thd`, `noise`, `psrr`, `psrr_settings`, `offset`, `input`, `input_cm`, `gain_step` and `gain_law` (the mismatch samples) for the specification and our own rows, `dc_step` for the output step over mismatch, and `headroom`, `bump` and `noise_devices` for characterisation on the schematic |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tubrel/` | the Python package: specification and sizes loaders, the sizing step, netlist renderer, layout generator, device tables, EKV and gm/ID design functions, use case 1, the THD and noise post scripts of the benches, the mismatch and crossing-corner command benches, and the command line |
 | `tests/` | pytest tests, with the device tables in `tests/cases/tables/` and the planted faults in `tests/faults/` |

@@ -52,6 +52,13 @@ and the crossing rows as the worst or least over the crossing points.
 | offset_sigma at tt_0c, stretch (mV) | ≤ 2 | 1.03 | 1.53 |
 | area, stretch (µm²) | ≤ 40,000 | 121,804, missed | 66,143, missed |
 
+A run of `.ci/run` on a clean clone of commit 7c32c80, which we call the sign-off of commit
+7c32c80, judged the same sizes and layout with the settling row timed against the DC operating
+point at the new setting, the PSRR row at every setting and two more planted faults (see Rows
+of our own). It ended SIGNOFF PASS with 25 of 25 rows and 9 of 9 faults, in 17 min 4 s for the
+whole `.ci/run` on 8 cores. Every row of the table above read the same range of figures, and
+psrr_every_setting read 61.8 to 63.4 dB.
+
 The search cut the gate area from 54,983 to 21,185 µm² (by 61 %) and the block from 121,804 to
 66,143 µm² (by 46 %). The least bandwidth over the four settings now meets its row at every
 corner, the least being 27.8 kHz at ss_50c at I1/I2 = 0.5, because the loads' gate area fell to
@@ -309,31 +316,75 @@ ss_0c (with the hand sizes it read +1.55 dB at tt_0c and +11.3 dB at ss_0c).
 
 **Gain step.** An AGC loop moves iin1 many times a second. The `gain_step` bench drives a
 10 mV differential DC input and ramps I1/I2 from 1 to 10 in 1 ms and back, as a syllabic
-compressor's attack would, holding 1.5 ms after each ramp. The post script
+compressor's attack would, holding 1.5 ms after each ramp. Before the transient it solves the
+DC operating point at I1/I2 = 1 and at 10 with the same input. The post script
 (`python3 -m tubrel.measure step`) finds the ramps in the control record and takes, after each,
-the time until the output's departure from vref stays within 1 dB of its final value (the mean
-of the hold's last 100 µs). A second run with no input gives the greatest departure of `out`
-from its level before the first ramp, and then a 1 µs step up and back, whose departure is
-printed with no limit. The deck runs at reltol 1e-4, since at the default the 1 µs step's peak
-read 4 % low.
+the time until the output's departure from vref stays within 1 dB of the DC departure at the
+new setting. That DC departure must itself lie within 1 dB of the input times the setting, or
+the ramp reads as not settled, the whole 1.5 ms hold after it. So an output stuck at a rail,
+or a loop that settles somewhere the gain law does not put it, fails the row, where timing
+against the output's own final value read 0 µs on every mutant of the review's fault draw.
+The DC point is held to the law at each setting on its own, because the law's tilt between the
+two ends already takes 0.80 to 1.00 dB, and holding the ramp up to ten times the departure at 1
+would flag the healthy block. A second run with no input gives the greatest departure of `out`
+from its level before the first ramp. After the ramps, both runs take 10 µs and 1 µs edges up
+and back, 300 µs apart, whose settling and departure are printed with no limit. The deck runs
+at reltol 1e-4, since at the default the 1 µs step's peak read 4 % low.
 
-| Corner | Settling after the ramp up (µs) | after the ramp down (µs) | Departure, 1 ms ramps (mV) | Departure, 1 µs step (mV) |
-|---|---|---|---|---|
-| tt_0c | 0 | 0 | 2.34 | 53.5 |
-| tt_50c | 0 | 0 | 2.33 | 55.5 |
-| ss_0c | 0 | 0 | 1.61 | 53.7 |
-| ss_50c | 0 | 0 | 1.77 | 56.2 |
-| ff_0c | 0 | 0 | 3.24 | 53.1 |
-| ff_50c | 0 | 0 | 3.04 | 52.3 |
+The figures are from `signoff sim signoff/vga.toml gain_step` on the extracted layout of the
+tree of commit 7c32c80, whose sign-off read the same row figures. The DC departures are given
+against the law in dB.
 
-The output follows both ramps to within 1 dB by each ramp's end, against 500 µs; with the hand
-sizes it took 16 to 25 µs after the ramp down. The departure with no input is at most a fifth of
-the 15 mV row. A 1 µs step still moves the output 3.5 times the row's limit, because half of
-each OTA1 cell's current passes the NMOS mirror and the charge that moves its gate lands on the
-load, so the block wants its control current ramped and not stepped. With the NMOS mirrors at
-a twelfth of their hand-sized gate area that departure fell from 151 to 174 mV to 52 to 56 mV.
-These rows are nominal. The DC step over mismatch above adds to the departure and is not in
-them.
+| Corner | DC at 1 (mV) | DC at 10 (mV) | Settling, 1 ms ramps (µs) | after 10 µs edges | after 1 µs edges | Departure, 1 ms ramps (mV) | 10 µs edges | 1 µs edges |
+|---|---|---|---|---|---|---|---|---|
+| tt_0c | 10.15 (+0.13 dB) | 92.24 (-0.70 dB) | 0 | 17.3 | 19.4 | 2.34 | 32.0 | 53.5 |
+| tt_50c | 10.32 (+0.27 dB) | 92.01 (-0.72 dB) | 0 | 20.3 | 22.5 | 2.33 | 35.1 | 55.5 |
+| ss_0c | 10.23 (+0.20 dB) | 93.02 (-0.63 dB) | 0 | 17.4 | 19.5 | 1.61 | 33.0 | 53.7 |
+| ss_50c | 10.24 (+0.20 dB) | 93.39 (-0.59 dB) | 0 | 21.0 | 23.2 | 1.77 | 36.3 | 56.2 |
+| ff_0c | 10.23 (+0.20 dB) | 91.18 (-0.80 dB) | 0 | 16.9 | 19.1 | 3.24 | 31.8 | 53.1 |
+| ff_50c | 9.98 (-0.02 dB) | 89.90 (-0.92 dB) | 0 | 17.1 | 19.3 | 3.04 | 32.6 | 52.3 |
+
+The output follows both ramps to within 1 dB of the new DC point by each ramp's end, against
+500 µs. The DC point at I1/I2 = 10 is the tight part of the row: it lies 0.92 dB under the law
+at ff_50c, 0.08 dB inside, because the gain error at 10 (-0.60 dB there) and ten times the
+systematic offset (-0.37 mV at ff_50c, `signoff sim signoff/vga.toml offset --corner ff_50c
+--samples 0`) add. The departure with no input is at most a fifth of the 15 mV row. A 1 µs
+edge still moves the output 3.5 times the row's limit, and a 10 µs edge more than twice it, because half
+of each OTA1 cell's current passes the NMOS mirror and the charge that moves its gate lands on
+the load, so the block wants its control current ramped and not stepped. With the NMOS mirrors
+at a twelfth of their hand-sized gate area the 1 µs departure fell from 151 to 174 mV to 52 to
+56 mV. These rows are nominal. The DC step over mismatch above adds to the departure and is
+not in them.
+
+Three planted faults show the row failing. `nmos_diode_wide` draws the NMOS mirror diode of
+every cell twice as wide, which puts the output 615 to 620 mV above vref at I1/I2 = 10, and
+the row reads 1,500 µs at all six corners in the faults group of the sign-off of commit
+7c32c80. `copy_cascode_wide` draws the PMOS cascode under the inverting side's copy twice as
+wide, the survivor of the review's draw. It moves the offset at I1/I2 = 10 from -0.37 to
+-1.40 mV and the ramps' departure from 3.04 to 11.23 mV at ff_50c, both inside their limits,
+but its DC point at 10 falls to 80.2 to 84.4 mV, 1.47 to 1.92 dB under the law, so it fails
+the settling row at all six corners (`signoff sim` of `gain_step` and of `offset --samples 0`
+on a copy with its patch applied, commit 7c32c80).
+
+**Supply rejection at every setting.** The specification's stretch row reads PSRR at I1/I2 = 1
+and 10 only. The `psrr_settings` bench reads it at 1 kHz at all four settings, as the
+differential gain over the gain from `vdd` to the output, each source driven alone, and our
+own row holds the least at 50 dB. Figures from the sign-off of commit 7c32c80 (the least) and
+from `signoff sim signoff/vga.toml psrr_settings` on the same tree (each setting), in dB:
+
+| Setting | tt_0c | tt_50c | ss_0c | ss_50c | ff_0c | ff_50c |
+|---|---|---|---|---|---|---|
+| I1/I2 = 0.5 | 63.4 | 62.5 | 63.4 | 62.3 | 63.4 | 61.8 |
+| I1/I2 = 1 | 68.9 | 68.0 | 69.0 | 67.9 | 68.8 | 67.7 |
+| I1/I2 = 3.16 | 76.5 | 75.9 | 77.1 | 76.3 | 75.7 | 75.3 |
+| I1/I2 = 10 | 74.6 | 75.7 | 77.4 | 77.7 | 72.2 | 73.6 |
+
+The row is met at every corner, the least at I1/I2 = 0.5 at ff_50c with 11.8 dB to spare. The
+planted fault `bias_source_diode` diode-connects the PMOS source of the bias cell's vcn stack,
+so vcn no longer follows the iin2 reference and rises with process and temperature. It reads
+33.9 dB at I1/I2 = 0.5 at ff_50c and misses at four corners (38.7 dB at tt_50c, 45.6 dB at
+ss_50c, 44.5 dB at ff_0c), while the stretch row at 1 and 10 reads 37.7 dB at worst, which
+gates nothing.
 
 **Input current.** The `input` bench reads the DC current into `inp` and `inn` at
 I1/I2 = 0.5 and 10. It is 0 nA at every corner, because no gate current is modelled, so the row
