@@ -22,13 +22,13 @@ The two commands that a fresh machine needs are `make`, which builds the VGA and
 | Target | What it does |
 | --- | --- |
 | `make` (`make all`) | runs `netlist`, `layout` and `signoff` in that order |
-| `make sizes` | runs `tubrel size design/vga.yaml`, which sizes the VGA, runs the benches on the candidate at the six corners, prints predicted against simulated figures, and writes `design/vga.sizes.yaml` and `cells/vga.spice` when nothing binding misses (1 min 45 s on 8 cores from `time make sizes`, and 5 min 29 s on 2 from the same `tubrel size` under `taskset -c 0,1`, with the environment in place) |
+| `make sizes` | runs `tubrel size design/vga.yaml`, which sizes the VGA, runs the benches on the candidate at the six corners, prints predicted against simulated figures, and writes `design/vga.sizes.yaml` and `cells/vga.spice` when nothing binding misses (1 min 34 s on 8 cores from `time tubrel size` with its outputs outside the checkout at commit 24df161, and 5 min 29 s on 2 cores under `taskset -c 0,1` on an earlier tree with two benches fewer, with the environment in place) |
 | `make search` | runs `tubrel size design/vga.yaml --search --passes 2`, which walks each group's length and inversion target and keeps the sizes of least estimated area whose predictions hold every binding row and our own rows with margins; it writes the chosen specification to `build/size/search.yaml` and the trade table and plot to `build/size/search_trade.md` and `.png` (see `doc/sizing.md`, section The search, for the run behind the committed design and its table in `doc/search_trade.md`) |
 | `make netlist` | renders `build/cells/vga.spice` from `design/vga.sizes.yaml` and the templates |
 | `make views` | renders the committed `cells/vga.spice`, after a change of sizes or templates |
 | `make layout` | draws `build/layout/vga.gds` with Magic from `build/cells/vga.spice` |
-| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, 23 minutes on 8 cores (spec 1,089 s and faults 264 s in one run) |
-| `make test` | runs the tests with pytest, 4 to 5 minutes on 8 cores (3 min 36 s and 4 min 33 s in two runs on one machine) |
+| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, about 14 minutes on 8 cores (spec 448 s and faults 331 s in the sign-off of commit 7c32c80, which had nine faults of the ten) |
+| `make test` | runs the tests with pytest, 3 to 5 minutes on 8 cores (3 min 6 s at commit 7c32c80, and 3 min 36 s and 4 min 33 s on earlier trees) |
 | `make tables` | sweeps the three VGA devices at the finger widths the VGA draws, at the six corners of the specification and at the kit's sf and fs sections, into `tests/cases/tables/` (1 min 54 s on 8 cores, from `time python -m tubrel.cli tables`). `make tables FINGER=1` sweeps 1 um fingers of every device into `build/tables/` |
 | `make setup` | makes the checkout's environment `.venv` and installs the package and its test tools into it with `pip install -e .[test]`, again only after `pyproject.toml` changes or `make clean` |
 | `make clean` | removes `build/` and keeps `.venv` |
