@@ -288,8 +288,10 @@ def step_figures(signal, quiet, dc, window=WINDOW_SECONDS):
     points = operating_points(dc)
     times, control, out, reference = (numpy.asarray(column, dtype=float) for column in numpy.asarray(signal).T)
     found = changes(times, control)
-    if not any(kind(change) == "ramp" and change[3] > change[2] for change in found) or \
-            not any(kind(change) == "ramp" and change[3] < change[2] for change in found):
+    ramps = [change for change in found if kind(change) == "ramp"]
+    rising = [change for change in ramps if change[3] > change[2]]
+    falling = [change for change in ramps if change[3] < change[2]]
+    if not rising or not falling:
         raise MeasureError("the signal record needs a ramp up and a ramp down of the control")
 
     # Each change is timed against the DC point at the setting after it. A DC point off the
@@ -303,7 +305,7 @@ def step_figures(signal, quiet, dc, window=WINDOW_SECONDS):
         figures[f"law_{setting}_mv"] = 1e3 * law
         hold_end = found[index + 1][0] if index + 1 < len(found) else times[-1]
         seconds = settling(times, departure, end, hold_end, final) if lawful else hold_end - end
-        name = kind(found[index])
+        name = kind((start, end, before, after))
         key = f"settle_{'up' if after > before else 'down'}_us" if name == "ramp" else f"settle_{name}_us"
         figures[key] = max(figures.get(key, 0.0), 1e6 * seconds)
     figures["settle_us"] = max(figures["settle_up_us"], figures["settle_down_us"])
