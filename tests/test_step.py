@@ -263,8 +263,8 @@ def test_the_post_script_says_which_dc_point_is_off_the_law(tmp_path, monkeypatc
     assert measure.main(ARGUMENTS) == 0
     out = capsys.readouterr().out
     assert "settle_us = 1500" in out
-    assert "not settled: the DC departure at r10 is 610 mV against 100 mV of the law" in out
-    assert "not settled: the DC departure at r1 is 610 mV against 10 mV of the law" in out
+    assert "not settled: the DC departure at I1/I2 = 10 is 610 mV against 100 mV of the law" in out
+    assert "not settled: the DC departure at I1/I2 = 1 is 610 mV against 10 mV of the law" in out
 
 
 @pytest.mark.parametrize("name", ["step_signal.txt", "step_quiet.txt", "step_dc.txt"])

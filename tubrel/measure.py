@@ -423,16 +423,14 @@ def main(argv=None):
             spectrum = read_columns(folder() / arguments.spectrum, 2)
             print(f"vn_uvrms = {1e6 * integrate(spectrum[:, 0], spectrum[:, 1], low, high):.6g}")
         elif arguments.command == "step":
-            figures = step_figures(read_columns(folder() / arguments.signal, 4), read_columns(folder() / arguments.quiet, 4),
-                                   read_columns(folder() / arguments.dc, 5))
+            dc = read_columns(folder() / arguments.dc, 5)
+            figures = step_figures(read_columns(folder() / arguments.signal, 4), read_columns(folder() / arguments.quiet, 4), dc)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
-            for name in figures:
-                if name.startswith("dc_"):
-                    found, law = figures[name], figures["law_" + name[3:]]
-                    if not within(found, law):
-                        print(f"not settled: the DC departure at {name[3:-3]} is {found:.4g} mV against "
-                              f"{law:.4g} mV of the law, more than {BAND_DB:g} dB apart")
+            for setting, departure, law in operating_points(dc):
+                if not within(departure, law):
+                    print(f"not settled: the DC departure at I1/I2 = {setting:g} is {1e3 * departure:.4g} mV against "
+                          f"{1e3 * law:.4g} mV of the law, more than {BAND_DB:g} dB apart")
         elif arguments.command == "pick":
             path = folder() / arguments.log
             if not path.is_file():
