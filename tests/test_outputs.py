@@ -131,14 +131,15 @@ def test_the_netlist_command_refuses_a_special_file(tmp_path, capsys):
 # refused before the work, naming the field
 
 # the PMOS loads' length, finger and target as the specification file writes them
-LOADS = re.search(r"^  pmos_load: +\{device: pfet_01v8_lvt, (l: [^,]+, finger: 10 um, ic: [^}]+)\}", SPEC.read_text(), re.M)[1]
+LOADS = re.search(r"^  pmos_load: +\{device: pfet_01v8_lvt, (l: [^,]+, finger: 15\.5 um, finger_step: 4, ic: [^}]+)\}",
+                  SPEC.read_text(), re.M)[1]
 
 BEFORE_WORK = [
     ("crossing_temperature", "{process: sf, temp: 0, supply: 1.2 V}", "{process: sf, temp: 25, supply: 1.2 V}",
-     "crossings[0]: groups.pair.finger: nfet_03v3_nvt at sf_25c: no table answers for fingers of 10 um"),
+     "crossings[0]: groups.pair.finger: nfet_03v3_nvt at sf_25c: no table answers for fingers of 12.5 um"),
     ("length_past_the_tables", LOADS, re.sub(r"^l: [^,]+", "l: 15 um", LOADS),
-     "groups.pmos_load.l: pfet_01v8_lvt at tt_0c in 10 um fingers"),
-    ("finger_with_no_table", LOADS, LOADS.replace("finger: 10 um", "finger: 1 um"),
+     "groups.pmos_load.l: pfet_01v8_lvt at tt_0c in 15.5 um fingers"),
+    ("finger_with_no_table", LOADS, LOADS.replace("finger: 15.5 um", "finger: 1 um"),
      "corners.tt_0c: groups.pmos_load.finger: pfet_01v8_lvt at tt_0c: no table answers for fingers of 1 um"),
     ("supply", "supply: 1.2 V", "supply: 3.3 V", "supply: 3.3 V differs from the corners' 1.2 V"),
     ("input_common_mode", "input_common_mode: 0.55 V", "input_common_mode: 1.0 V",
@@ -167,7 +168,7 @@ def test_a_missing_table_is_refused_before_the_work(tmp_path, outputs, monkeypat
         if "_sf_" not in table.name:
             (folder / table.name).symlink_to(table)
     with pytest.raises(size.spec.SpecError, match=r"crossings\[0\]: groups\.pair\.finger: nfet_03v3_nvt at sf_0c: "
-                                                  r"no table answers for fingers of 10 um"):
+                                                  r"no table answers for fingers of 12\.5 um"):
         size.build(SPEC, outputs / "vga.sizes.yaml", outputs / "vga.spice", folders=(str(folder),), bench=False,
                    candidate=tmp_path / "candidate")
 

@@ -189,7 +189,7 @@ def test_the_chosen_lengths_and_targets_are_written_and_marked():
     lines = {line.split(":")[0].strip(): line for line in written.splitlines()
              if line.lstrip().startswith(("pmos_load:", "unit:"))}
     assert all(line.endswith(search.MARK) for line in lines.values())
-    assert "{device: pfet_01v8_lvt, l: 2 um, finger: 10 um, ic: 0.03}" in lines["pmos_load"]
+    assert "{device: pfet_01v8_lvt, l: 2 um, finger: 15.5 um, finger_step: 4, ic: 0.03}" in lines["pmos_load"]
     assert "{device: nfet_01v8_lvt, l: 8 um, finger: 10 um, ic: 0.1}" in lines["unit"]
     # every other line stays as it was
     assert [line for line in written.splitlines() if not line.lstrip().startswith(("pmos_load:", "unit:"))] == \
@@ -198,10 +198,16 @@ def test_the_chosen_lengths_and_targets_are_written_and_marked():
 
 def test_a_written_specification_loads_with_the_chosen_values(tmp_path):
     path = tmp_path / "vga.yaml"
-    path.write_text(search.written(SPEC.read_text(), (("pmos_load", 2.0, 0.03),)))
+    path.write_text(search.written(SPEC.read_text(), (("pmos_load", 1.5, 0.01), ("nmos_cascode", 0.25, 0.1))))
     loaded = spec.load(path)
-    assert loaded.groups["pmos_load"].length == 2.0
-    assert loaded.groups["pmos_load"].ic == 0.03
+    assert (loaded.groups["pmos_load"].length, loaded.groups["pmos_load"].ic) == (1.5, 0.01)
+    assert loaded.groups["pmos_load"].finger_step == 4 and loaded.groups["nmos_cascode"].finger_step == 1
+
+
+def test_a_finger_step_anywhere_in_the_group_is_kept():
+    text = "groups:\n  pair: {device: nfet_03v3_nvt, finger_step: 4, l: 0.9 um, finger: 12.5 um, ic: 0.02}\n"
+    assert search.written(text, (("pair", 0.8, 0.03),)) == (
+        "groups:\n  pair: {device: nfet_03v3_nvt, finger_step: 4, l: 0.8 um, finger: 12.5 um, ic: 0.03}  " + search.MARK + "\n")
 
 
 def test_a_group_with_no_line_to_replace_fails():

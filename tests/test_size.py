@@ -299,11 +299,25 @@ def test_a_group_takes_the_width_of_the_corner_that_needs_most(monkeypatch, orde
     monkeypatch.setattr(size, "specific_current", lambda corner_name, length: per_square[corner_name])
     specification = spec.load(SPEC)
     chosen = size.size_groups(specification, 1 / 3, ["tt_0c", "ff_0c"])
-    # a third of the 1.167 uA tail at the loads' length and target over 80 nA, in 10 um fingers
+    # a third of the 1.167 uA tail at the loads' length and target over 80 nA, in whole groups of fingers
     group = specification.groups["pmos_load"]
     width = 1.1667e-6 / 3 * group.length / (group.ic * 80e-9)
-    assert chosen["pmos_load"]["nf"] == round(width / 10)
-    assert chosen["pmos_load"]["nf"] != round(width * 80 / 100 / 10)
+    step = group.finger * group.finger_step
+    assert chosen["pmos_load"]["nf"] == group.finger_step * round(width / step)
+    assert chosen["pmos_load"]["nf"] != group.finger_step * round(width * 80 / 100 / step)
+
+
+@pytest.mark.parametrize("width, finger, step, fingers", [
+    (50, 12.5, 4, 4), (74, 12.5, 4, 4), (76, 12.5, 4, 8), (3, 12.5, 4, 4),
+    (600, 25, 4, 24), (310, 15.5, 4, 20), (10, 5, 2, 2), (1, 5, 2, 2), (16, 5, 2, 4), (44, 10, 1, 4)])
+def test_the_finger_count_is_the_nearest_whole_multiple_of_the_step(width, finger, step, fingers):
+    assert size.whole_fingers(width, finger, step) == fingers
+
+
+def test_the_finger_arrays_take_their_steps_from_the_specification():
+    groups = spec.load(SPEC).groups
+    assert {name: (group.finger, group.finger_step) for name, group in groups.items() if group.finger_step > 1} == {
+        "pair": (12.5, 4), "degeneration": (25, 4), "pmos_load": (15.5, 4), "nmos_mirror": (5, 2)}
 
 
 # the device tables as the sizing step reads them
@@ -313,9 +327,9 @@ def test_a_group_finger_with_no_table_is_refused_before_the_work(tmp_path, monke
     bad = tmp_path / "vga.yaml"
     text = SPEC.read_text()
     loads = re.search(r"^  pmos_load: .*$", text, re.M)[0]
-    bad.write_text(text.replace(loads, loads.replace("finger: 10 um", "finger: 1 um")))
+    bad.write_text(text.replace(loads, loads.replace("finger: 15.5 um", "finger: 1 um")))
     with pytest.raises(spec.SpecError, match=r"corners\.tt_0c: groups\.pmos_load\.finger: pfet_01v8_lvt at tt_0c: "
-                                             r"no table answers for fingers of 1 um \(tables hold 0\.42, 10 um"):
+                                             r"no table answers for fingers of 1 um \(tables hold 0\.42, 10, 15\.5 um"):
         size.build(bad, tmp_path / "out.yaml", tmp_path / "out.spice", folders=(str(tables.OUTPUT),))
 
 

@@ -130,12 +130,12 @@ def test_accepts_native_forty_micron_fingers(tmp_path, committed):
 def test_refuses_a_finger_width_with_no_table(tmp_path, committed):
     set_pair(committed, w=50, l=0.9, nf=10)
     with pytest.raises(sizes.SizesError, match=r"ota\.pair: nfet_03v3_nvt at tt_0c: no table answers for fingers of 5 um "
-                                               r"\(tables hold 10 um"):
+                                               r"\(tables hold 12\.5 um"):
         sizes.load(write(tmp_path, committed), folders=(sizes_tables(),))
 
 
 def test_accepts_a_finger_within_five_percent_of_a_table(tmp_path, committed):
-    set_pair(committed, w=52, l=0.9, nf=5)
+    set_pair(committed, w=52, l=0.9, nf=4)
     assert sizes.load(write(tmp_path, committed), folders=(sizes_tables(),))["ota"]["pair"]["w"] == 52
 
 

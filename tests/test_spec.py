@@ -72,6 +72,12 @@ def test_committed_spec_loads():
     (("topology", "ota1_cells"), 2, "topology.ota1_cells", "2, but the vga template draws 3"),
     (("topology", "ota2_cells"), True, "topology.ota2_cells", "True is not a number"),
     (("topology", "sink_units"), 1.5, "topology.sink_units", "1.5 is not a whole number"),
+    (("groups", "pair", "finger_step"), 0, "groups.pair.finger_step", "0 is not a positive whole number of fingers"),
+    (("groups", "pair", "finger_step"), -4, "groups.pair.finger_step", "-4 is not a positive whole number"),
+    (("groups", "pair", "finger_step"), 2.5, "groups.pair.finger_step", "2.5 is not a positive whole number"),
+    (("groups", "pair", "finger_step"), "4", "groups.pair.finger_step", "'4' is not a positive whole number"),
+    (("groups", "pair", "finger_step"), True, "groups.pair.finger_step", "True is not a positive whole number"),
+    (("fixed", "nmos_triode", "finger_step"), 2, "fixed.nmos_triode.finger_step", "unknown field"),
 
     # ratios, corners and crossings
     (("control", "ratios"), [0.5, 3.16, 1, 10], "control.ratios", "the ratios must rise"),
@@ -98,6 +104,12 @@ def test_refuses_one_changed_field(tmp_path, keys, value, field, reason):
     path = variant(tmp_path, keys, value)
     with refused(path, field, reason):
         spec.load(path)
+
+
+def test_a_finger_step_is_one_unless_given(tmp_path):
+    loaded = spec.load(variant(tmp_path, ("groups", "pair", "finger_step"), DROP))
+    assert loaded.groups["pair"].finger_step == 1 and loaded.groups["unit"].finger_step == 1
+    assert spec.load(COMMITTED).groups["pair"].finger_step == 4
 
 
 @pytest.mark.parametrize("i2, amperes", [("1 nA", 1e-9), ("100 uA", 1e-4)])

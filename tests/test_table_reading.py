@@ -17,7 +17,7 @@ def pfet():
 
 @pytest.fixture(scope="module")
 def bump():
-    return tables.device("nfet_01v8_lvt", "tt_0c", 40)
+    return tables.device("nfet_01v8_lvt", "tt_0c", 25, (tables.OUTPUT,))
 
 
 def direct_current(corner, device, width, length, fingers, vgs, vds, vsb, folder):
@@ -55,13 +55,40 @@ def test_the_drain_current_scales_as_one_over_l_between_two_lengths(pfet):
 
 
 def test_two_lengths_of_different_bins_are_never_mixed():
-    table = tables.load(tables.table_path("nfet_03v3_nvt", "tt_0c", 10))
-    table.data = table.data[table.data["l"] != 0.6]
+    table = tables.load(tables.table_path("nfet_01v8_lvt", "tt_0c", 10))
+    table.data = table.data[table.data["l"] != 0.5]
     reader = tables.Device(table)
-    with pytest.raises(tables.TableError, match=r"nfet_03v3_nvt at tt_0c in 10 um fingers .*: l = 0\.65 um lies between "
-                                                r"0\.55 and 0\.7 um, which are not in one model bin"):
-        reader.point(0.65, 0.3, 0.2, 0)
-    assert reader.point(0.7, 0.3, 0.2, 0)["id"] > 0
+    with pytest.raises(tables.TableError, match=r"nfet_01v8_lvt at tt_0c in 10 um fingers .*: l = 0\.4 um lies between "
+                                                r"0\.35 and 0\.75 um, which are not in one model bin"):
+        reader.point(0.4, 0.3, 0.2, 0)
+    assert reader.point(0.75, 0.3, 0.2, 0)["id"] > 0
+
+
+@pytest.mark.parametrize("device, finger, length", [("nfet_01v8_lvt", 25, 1), ("nfet_01v8_lvt", 5, 6),
+                                                    ("pfet_01v8_lvt", 15.5, 1.2), ("nfet_03v3_nvt", 12.5, 0.55)])
+def test_a_length_in_a_bin_that_is_not_committed_names_the_command_that_sweeps_it(device, finger, length):
+    reader = tables.device(device, "tt_0c", finger, (tables.OUTPUT,))
+    with pytest.raises(tables.TableError, match=rf"{device} at tt_0c in {finger:g} um fingers .*: l = {length:g} um lies "
+                                                rf"outside the swept lengths .* which no committed or built table holds; "
+                                                rf"`python -m tubrel\.cli tables --device {device} --finger {finger:g}` "
+                                                rf"\(make tables FINGER={finger:g}\) sweeps every bin into build/tables"):
+        reader.point(length, 0.3, 0.2, 0)
+
+
+def test_a_whole_table_in_build_tables_answers_beside_a_committed_one(tmp_path):
+    committed, built = tmp_path / "committed", tmp_path / "built"
+    committed.mkdir()
+    built.mkdir()
+    name = tables.table_path("nfet_01v8_lvt", "tt_0c", 25).name
+    (committed / name).symlink_to(tables.table_path("nfet_01v8_lvt", "tt_0c", 25))
+    # the rows of a wider table, as a sweep of more bins would hold them
+    data = tables.load(tables.table_path("nfet_01v8_lvt", "tt_0c", 10)).data
+    data = data[data["l"].isin((0.25, 0.35, 0.5, 0.75, 1))]
+    tables.write(built / name, "nfet_01v8_lvt", CORNERS["tt_0c"], 25, data.to_numpy().tolist())
+    assert tables.device("nfet_01v8_lvt", "tt_0c", 25, (committed,)).lengths == [0.25, 0.35, 0.5]
+    reader = tables.device("nfet_01v8_lvt", "tt_0c", 25, (committed, built))
+    assert reader.path == built / name and reader.lengths == [0.25, 0.35, 0.5, 0.75, 1]
+    assert reader.point(0.8, 0.3, 0.2, 0)["id"] > 0
 
 
 @pytest.mark.parametrize("length", [0.349, 12.01])
@@ -95,9 +122,9 @@ def test_a_gate_voltage_or_current_past_the_sweep_is_refused(pfet):
 
 def test_the_lower_bump_device_in_triode_agrees_with_a_direct_run(bump, tmp_path):
     # 20 mV of VDS lies between the swept 10 and 30 mV, where the drain factor carries ID
-    per_micron = bump.point(0.75, 0.25, 0.02, 0.2, ("id",))["id"]
-    direct = direct_current("tt_0c", "nfet_01v8_lvt", 40, 0.75, 1, 0.25, 0.02, 0.2, tmp_path)
-    assert per_micron * 40 == pytest.approx(direct, rel=0.02)
+    per_micron = bump.point(0.35, 0.25, 0.02, 0.2, ("id",))["id"]
+    direct = direct_current("tt_0c", "nfet_01v8_lvt", 25, 0.35, 1, 0.25, 0.02, 0.2, tmp_path)
+    assert per_micron * 25 == pytest.approx(direct, rel=0.02)
 
 
 def test_the_trimmed_tail_finger_is_answered_by_the_ten_micron_table(tmp_path):
@@ -127,7 +154,7 @@ def test_a_finger_just_past_five_percent_has_no_table(finger, answered):
         assert tables.find("nfet_01v8_lvt", "tt_0c", finger) == tables.table_path("nfet_01v8_lvt", "tt_0c", 10)
     else:
         with pytest.raises(tables.TableError, match=rf"nfet_01v8_lvt at tt_0c: no table answers for fingers of "
-                                                    rf"{finger:g} um \(tables hold 0\.42, 10, 40 um"):
+                                                    rf"{finger:g} um \(tables hold 0\.42, 5, 10, 25 um"):
             tables.find("nfet_01v8_lvt", "tt_0c", finger, (tables.OUTPUT,))
 
 
@@ -153,7 +180,7 @@ def test_a_width_with_no_table_names_the_command_that_sweeps_it():
 
 
 def test_a_table_with_a_missing_sweep_or_other_gate_voltages_is_refused():
-    table = tables.load(tables.table_path("nfet_03v3_nvt", "tt_0c", 10))
+    table = tables.load(tables.table_path("nfet_03v3_nvt", "tt_0c", 12.5))
     data = table.data
     table.data = data[~((data["l"] == 0.7) & (data["vds"] == 0.2) & (data["vsb"] == 0))]
     with pytest.raises(tables.TableError, match=r"1 sweeps of the grid of lengths, VDS and VSB are missing"):

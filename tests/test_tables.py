@@ -48,8 +48,9 @@ def test_every_device_corner_and_finger_width_has_a_table():
                 table = tables.load(tables.table_path(device, corner, finger))
                 assert (table.device, table.corner, table.process) == (device, corner, swept[corner]["process"])
                 assert table.temp == swept[corner]["temp"] and table.finger_um == finger
-                expected = (len(tables.LENGTHS[device]) * len(tables.VDS[device]) * len(tables.VSB[device])
-                            * len(tables.gate_values(device)))
+                lengths = tables.committed_lengths(device, finger)
+                assert sorted(set(table.data["l"].round(4))) == list(lengths)
+                expected = len(lengths) * len(tables.VDS[device]) * len(tables.VSB[device]) * len(tables.gate_values(device))
                 assert len(table.data) == expected
 
 
@@ -63,11 +64,33 @@ def test_every_finger_width_of_the_design_has_a_committed_table():
     design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
     fingers = {(size["device"], round(size["w"] / size["nf"], 6)) for group in sizes.GROUPS
                for size in design[group].values() if isinstance(size, dict)}
-    assert ("nfet_01v8_lvt", 40) in fingers and ("nfet_01v8_lvt", 0.42) in fingers
+    assert ("nfet_01v8_lvt", 25) in fingers and ("nfet_01v8_lvt", 0.42) in fingers
     for device, finger in sorted(fingers):
         for corner in tables.swept_corners():
             path = tables.find(device, corner, finger, (tables.OUTPUT,))
             assert path.parent == tables.OUTPUT and path.name.startswith(f"{device}_{corner}_w")
+
+
+def test_every_length_of_the_design_lies_in_a_committed_bin():
+    design = sizes.load(ROOT / "design" / "vga.sizes.yaml")
+    drawn = {(size["device"], round(size["w"] / size["nf"], 6), size["l"]) for group in sizes.GROUPS
+             for size in design[group].values() if isinstance(size, dict)}
+    for device, finger, length in sorted(drawn):
+        reader = tables.device(device, "tt_0c", finger, (tables.OUTPUT,))
+        assert reader.length_weights(length), (device, finger, length)
+
+
+@pytest.mark.parametrize("device, finger", sorted(tables.DRAWN_LENGTHS))
+def test_a_width_committed_in_some_bins_holds_each_of_them_whole(device, finger):
+    lengths = tables.committed_lengths(device, finger)
+    grid = tables.LENGTHS[device]
+    assert finger in tables.FINGERS[device] and set(lengths) < set(grid)
+    for drawn in tables.DRAWN_LENGTHS[device, finger]:
+        bins = [(least, most) for least, most in kit.length_bins(device, finger) if least <= drawn <= most]
+        assert bins
+        for least, most in bins:
+            assert {length for length in grid if least <= length <= most} <= set(lengths)
+            assert {edge for edge in (least, most) if grid[0] <= edge <= grid[-1]} <= set(lengths)
 
 
 @pytest.mark.parametrize("device", sorted(tables.LENGTHS))
@@ -96,11 +119,12 @@ def test_a_forty_micron_finger_has_the_gm_over_id_of_four_ten_micron_fingers(tmp
 
 
 def test_a_rebuilt_subset_equals_the_committed_tables(tmp_path):
-    jobs = [("nfet_03v3_nvt", "ss_0c", 10), ("pfet_01v8_lvt", "ff_50c", 0.42)]
+    jobs = [("nfet_03v3_nvt", "ss_0c", 12.5), ("pfet_01v8_lvt", "ff_50c", 0.42)]
 
     def one(job):
         device, corner, finger = job
-        rows = tables.sweep(device, CORNERS[corner], finger, tmp_path / f"{device}_{corner}")
+        rows = tables.sweep(device, CORNERS[corner], finger, tmp_path / f"{device}_{corner}",
+                            lengths=tables.committed_lengths(device, finger))
         tables.write(tables.table_path(device, corner, finger, tmp_path), device, CORNERS[corner], finger, rows)
         return job
 
@@ -302,7 +326,7 @@ def test_a_table_under_another_tables_name_is_refused(tmp_path):
     source = tables.table_path("nfet_01v8_lvt", "tt_0c", 10).read_bytes()
     for name, says in (("nfet_01v8_lvt_ff_50c_w10.csv.xz", "nfet_01v8_lvt at ff_50c in 10 um"),
                        ("pfet_01v8_lvt_tt_0c_w10.csv.xz", "pfet_01v8_lvt at tt_0c in 10 um"),
-                       ("nfet_01v8_lvt_tt_0c_w40.csv.xz", "nfet_01v8_lvt at tt_0c in 40 um")):
+                       ("nfet_01v8_lvt_tt_0c_w25.csv.xz", "nfet_01v8_lvt at tt_0c in 25 um")):
         copied = tmp_path / name
         copied.write_bytes(source)
         with pytest.raises(tables.TableError, match=rf"header holds nfet_01v8_lvt at tt_0c in 10 um fingers, "
@@ -334,12 +358,23 @@ def test_a_finger_outside_the_model_bins_is_refused(tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_another_finger_width_goes_to_build_tables(monkeypatch):
-    written = []
-    monkeypatch.setattr(tables, "sweep", lambda device, corner, finger, folder, **keywords: exponential_rows())
+def test_another_finger_width_goes_to_build_tables_over_every_length(monkeypatch):
+    written, swept = [], []
+
+    def sweep(device, corner, finger, folder, lengths=None, **keywords):
+        swept.append(lengths)
+        return exponential_rows()
+
+    monkeypatch.setattr(tables, "sweep", sweep)
     monkeypatch.setattr(tables.netlist, "write_all", lambda pairs: written.extend(path for path, _ in pairs))
     tables.build(devices=["nfet_01v8_lvt"], corner_names=["tt_0c"], fingers=[1], report=lambda line: None)
     assert written == [tables.EXTRA / "nfet_01v8_lvt_tt_0c_w1.csv.xz"]
+    assert swept == [tables.LENGTHS["nfet_01v8_lvt"]]
     written.clear()
+    swept.clear()
     tables.build(devices=["nfet_03v3_nvt"], corner_names=["tt_0c"], report=lambda line: None)
-    assert written == [tables.OUTPUT / "nfet_03v3_nvt_tt_0c_w10.csv.xz"]
+    assert written == [tables.OUTPUT / "nfet_03v3_nvt_tt_0c_w12p5.csv.xz"]
+    assert swept == [(0.6, 0.7, 0.8, 0.9)]
+    written.clear()
+    tables.build(devices=["nfet_03v3_nvt"], corner_names=["tt_0c"], fingers=[12.5], report=lambda line: None)
+    assert written == [tables.EXTRA / "nfet_03v3_nvt_tt_0c_w12p5.csv.xz"]

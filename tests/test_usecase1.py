@@ -45,15 +45,15 @@ def test_weak_inversion_gm_id_is_within_five_percent_of_the_limit(loaded):
         for length, vds, vsb, n, peak, error in acceptance.slope_checks(table):
             results.append((f"{device} {finger:g} um {corner} l {length:g} vds {vds:g} vsb {vsb:g} n {n:.3f} "
                              f"peak {peak:.2f} /V", error))
-    assert len(results) == sum(len(tables.LENGTHS[device]) * len(tables.VDS[device]) * len(tables.VSB[device])
-                               for device, finger, _ in loaded)
+    assert len(results) == sum(len(tables.committed_lengths(device, finger)) * len(tables.VDS[device])
+                               * len(tables.VSB[device]) for device, finger, _ in loaded)
     worst = max(results, key=lambda result: abs(result[1]))
     print(f"{len(results)} sweeps, worst {worst[0]}: {100 * worst[1]:+.2f} %")
     assert acceptance.misses(results, acceptance.SLOPE_LIMIT) == []
 
 
 def test_the_absolute_drain_current_is_within_five_percent(tmp_path):
-    # 5 um fingers have no committed table, so one is swept here as `make tables FINGER=5` would
+    # The committed 5 um table holds only the NMOS mirror's bin, so the point's length is swept here.
     point = acceptance.ABSOLUTE_POINT
 
     def one(corner):
@@ -94,7 +94,8 @@ def test_random_points_cover_every_width_corner_and_region():
     off_grid = [point for point in points if point.length not in tables.LENGTHS[point.device]]
     assert len(off_grid) > 50
     for point in points:
-        assert tables.LENGTHS[point.device][0] <= point.length <= tables.LENGTHS[point.device][-1]
+        lengths = tables.committed_lengths(point.device, point.finger)
+        assert lengths[0] <= point.length <= lengths[-1]
         if point.finger == 0.42:
             assert point.fingers == 1
 
@@ -187,7 +188,8 @@ def test_the_ten_points_cover_every_device_corner_and_inversion_region():
         levels = [point.level for point in points if point.device == device]
         assert min(levels) < 0.1 and max(levels) > 1
     for point in points:
-        assert point.length in tables.LENGTHS[point.device] and point.finger == 10
+        assert point.finger in tables.FINGERS[point.device]
+        assert point.length in tables.committed_lengths(point.device, point.finger)
         assert point.vds in tables.VDS[point.device] and point.vsb in acceptance.TEN_VSB
     assert acceptance.sizing_points(list(CORNERS)) == points
 

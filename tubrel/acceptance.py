@@ -2,10 +2,10 @@
 
 Ten sizing points are picked across the devices, corners and inversion levels, and at least
 sixty more are drawn with a fixed seed over every committed finger width, lengths inside the
-model bins and IC from 0.01 to 30. At each, the tables predict ID, gm and VGS for a chosen
-W, L, VDS, VSB and IC, and a direct ngspice sweep of a device of that size reads gm at the
-same ID, and ID and gm at the same VGS. The slope factor check and one absolute drain
-current complete the use case.
+committed bins of each width and IC from 0.01 to 30. At each, the tables predict ID, gm and
+VGS for a chosen W, L, VDS, VSB and IC, and a direct ngspice sweep of a device of that size
+reads gm at the same ID, and ID and gm at the same VGS. The slope factor check and one
+absolute drain current complete the use case.
 """
 
 import math
@@ -65,6 +65,11 @@ class Point:
                 f"vds {self.vds:g} vsb {self.vsb:g} IC {self.level:.3g}")
 
 
+def sizing_finger(device):
+    """The committed finger width of a device that holds the most lengths, the widest of a tie."""
+    return max(tables.FINGERS[device], key=lambda finger: (len(tables.committed_lengths(device, finger)), finger))
+
+
 def sizing_points(corner_names, count=10):
     """Points that cycle through the devices, corners, lengths and biases as IC rises."""
     if count < len(corner_names):
@@ -73,7 +78,8 @@ def sizing_points(corner_names, count=10):
     points = []
     for index in range(count):
         device = devices[index % len(devices)]
-        lengths = tables.LENGTHS[device]
+        finger = sizing_finger(device)
+        lengths = tables.committed_lengths(device, finger)
         level = 0.01 * 3000 ** (index / (count - 1))
         points.append(Point(
             device=device,
@@ -83,13 +89,14 @@ def sizing_points(corner_names, count=10):
             vsb=TEN_VSB[index % len(TEN_VSB)],
             fingers=FINGERS[index % len(FINGERS)],
             level=level,
+            finger=finger,
         ))
     return points
 
 
 def random_points(corner_names, count=RANDOM_COUNT, seed=RANDOM_SEED):
     """Points drawn over every committed finger width in turn, with corner, length inside the
-    swept range, VDS, VSB, finger count and IC drawn with a fixed seed.
+    width's committed lengths, VDS, VSB, finger count and IC drawn with a fixed seed.
 
     A device in fingers of the least model width gets one finger, because ngspice rounds
     W/nf of several such fingers under the bin edge and finds no model (5 x 0.42 um).
@@ -99,7 +106,7 @@ def random_points(corner_names, count=RANDOM_COUNT, seed=RANDOM_SEED):
     points = []
     for index in range(count):
         device, finger = kinds[index % len(kinds)]
-        lengths = tables.LENGTHS[device]
+        lengths = tables.committed_lengths(device, finger)
         length = math.exp(generator.uniform(math.log(lengths[0]), math.log(lengths[-1])))
         level = math.exp(generator.uniform(*numpy.log(RANDOM_LEVELS)))
         fingers = int(generator.integers(1, 9))

@@ -76,7 +76,9 @@ def with_choice(specification, choice):
 
 
 def lengths(specification, name, folders=size.TABLES):
-    """The swept lengths of a group's table that lie inside the device's model bins."""
+    """The swept lengths of a group's table that lie inside the device's model bins. A width
+    committed in some bins only is walked over those, until `make tables FINGER=...` sweeps the
+    rest into build/tables."""
     group = specification.groups[name]
     reader = size.device(group.device, next(iter(specification.corners)), group.finger, folders)
     return [length for length in reader.lengths
@@ -291,20 +293,26 @@ def write_points(search, path):
                              *(f"{length:g}/{ic:g}" for _, length, ic in point.choice)])
 
 
-GROUP_LINE = re.compile(r"^(\s+)([a-z_]+):(\s*)\{device: ([^,]+), l: ([^,]+), finger: ([^,]+), ic: ([^}]+)\}(.*)$")
+GROUP_LINE = re.compile(r"^(\s+)([a-z_]+):(\s*)\{(device: [^{}]*)\}(.*)$")
+FIELD = re.compile(r"\s*([a-z_]+):\s*([^,]*?)\s*(?:,|$)")
 
 
 def written(spec_text, choice):
-    """The specification text with each searched group's length and target replaced and marked."""
+    """The specification text with each searched group's length and target replaced and marked,
+    and the group's other fields, such as its finger step, kept as they were."""
     chosen = {name: (length, ic) for name, length, ic in choice}
     lines, found = [], set()
     for line in spec_text.splitlines():
         match = GROUP_LINE.match(line)
         if match and match.group(2) in chosen:
-            indent, name, space, device, _, finger = match.groups()[:6]
-            length, ic = chosen[name]
-            line = f"{indent}{name}:{space}{{device: {device}, l: {length:g} um, finger: {finger}, ic: {ic:g}}}  {MARK}"
-            found.add(name)
+            indent, name, space, fields = match.groups()[:4]
+            values = dict(FIELD.findall(fields))
+            if {"l", "finger", "ic"} <= set(values):
+                length, ic = chosen[name]
+                values.update(l=f"{length:g} um", ic=f"{ic:g}")
+                text = ", ".join(f"{key}: {value}" for key, value in values.items())
+                line = f"{indent}{name}:{space}{{{text}}}  {MARK}"
+                found.add(name)
         lines.append(line)
     missing = sorted(set(chosen) - found)
     if missing:

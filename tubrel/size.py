@@ -90,12 +90,14 @@ def group_currents(specification, ratio, split):
             "pmos_diode": bias, "pmos_stack": bias, "nmos_stack": bias}
 
 
-def whole_fingers(width, finger):
-    return max(1, round(width / finger))
+def whole_fingers(width, finger, step=1):
+    """The finger count nearest to a width, a whole multiple of step and at least step."""
+    return step * max(1, round(width / (finger * step)))
 
 
 def size_groups(specification, split, corners, folders=TABLES):
-    """Width of each group at its target, the widest over the corners, in whole fingers."""
+    """Width of each group at its target, the widest over the corners, in whole fingers and a
+    whole multiple of the group's finger step."""
     currents = group_currents(specification, max(specification.ratios), split)
     chosen = {}
     for name, group in specification.groups.items():
@@ -103,7 +105,7 @@ def size_groups(specification, split, corners, folders=TABLES):
         for corner in corners:
             per_square = specific_current(device(group.device, corner, group.finger, folders), group.length)
             widest = max(widest, currents[name] * group.length / (group.ic * per_square))
-        fingers = whole_fingers(widest, group.finger)
+        fingers = whole_fingers(widest, group.finger, group.finger_step)
         chosen[name] = {"device": group.device, "w": round(fingers * group.finger, 4), "l": group.length, "nf": fingers,
                         "needed": widest, "current": currents[name]}
     return chosen

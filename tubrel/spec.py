@@ -50,6 +50,8 @@ class Group:
     length: float
     finger: float
     ic: float
+    # the finger count is a whole multiple of this
+    finger_step: int = 1
 
 
 @dataclass
@@ -153,7 +155,7 @@ def check_rows(reader, rows, locked, limits_path):
 
 def check_group(reader, value, field, fixed=False):
     keys = ("device", "w", "l") if fixed else ("device", "l", "finger", "ic")
-    value = reader.mapping(value, field, keys)
+    value = reader.mapping(value, field, keys, () if fixed else ("finger_step",))
     device = value["device"]
     if not isinstance(device, str) or device not in kit.DEVICES:
         reader.fail(f"{field}.device", f"{device!r} is not a device that Tubrel sizes ({', '.join(kit.DEVICES)})")
@@ -171,7 +173,10 @@ def check_group(reader, value, field, fixed=False):
     ic = reader.number(value["ic"], f"{field}.ic")
     if ic >= 100:
         reader.fail(f"{field}.ic", f"{ic} is past strong inversion (an inversion coefficient, not a current)")
-    return Group(device, length, finger, ic)
+    step = value.get("finger_step", 1)
+    if isinstance(step, bool) or not isinstance(step, int) or step < 1:
+        reader.fail(f"{field}.finger_step", f"{step!r} is not a positive whole number of fingers")
+    return Group(device, length, finger, ic, step)
 
 
 def show(value, unit):

@@ -37,9 +37,18 @@ EXTRA = ROOT / "build" / "tables"
 
 # Finger widths in um of the committed tables: every width that design/vga.yaml draws
 FINGERS = {
-    "nfet_01v8_lvt": (0.42, 10, 40),
-    "pfet_01v8_lvt": (0.42, 10),
-    "nfet_03v3_nvt": (10,),
+    "nfet_01v8_lvt": (0.42, 5, 10, 25),
+    "pfet_01v8_lvt": (0.42, 10, 15.5),
+    "nfet_03v3_nvt": (12.5,),
+}
+# The finger arrays' widths are committed only in the length bins of the lengths drawn in them,
+# because whole tables of every width would pass the 40 MB budget. `make tables FINGER=...`
+# sweeps every bin of such a width into build/tables.
+DRAWN_LENGTHS = {
+    ("nfet_01v8_lvt", 5): (12,),
+    ("nfet_01v8_lvt", 25): (0.35,),
+    ("pfet_01v8_lvt", 15.5): (2,),
+    ("nfet_03v3_nvt", 12.5): (0.9,),
 }
 # A table answers for a finger this close to its own width in the same model bin, scaled by W.
 FINGER_SPAN = 0.05
@@ -129,6 +138,25 @@ def swept_corners(limits=LIMITS):
 
 def finger_label(finger):
     return f"{finger:g}".replace(".", "p")
+
+
+def inside(length, least, most):
+    return least - 1e-6 <= length <= most + 1e-6
+
+
+def committed_lengths(device, finger):
+    """The swept lengths of a committed table: the whole grid, or for a width of DRAWN_LENGTHS
+    every grid length of each model bin that holds a drawn length, with both its edges."""
+    drawn = DRAWN_LENGTHS.get((device, finger))
+    if drawn is None:
+        return LENGTHS[device]
+    bins = [(least, most) for least, most in kit.length_bins(device, finger)
+            if any(inside(length, least, most) for length in drawn)]
+    return tuple(length for length in LENGTHS[device] if any(inside(length, least, most) for least, most in bins))
+
+
+def sweep_command(device, finger):
+    return f"`python -m tubrel.cli tables --device {device} --finger {finger:g}` (make tables FINGER={finger:g})"
 
 
 def table_path(device, corner, finger, output=OUTPUT):
@@ -323,6 +351,9 @@ def build(output=None, devices=None, corner_names=None, workers=None, folder=ROO
     output = (OUTPUT if not fingers else EXTRA) if output is None else output
     jobs = [(device, every[name], finger) for device in devices for finger in (fingers or FINGERS[device])
             for name in corner_names]
+    # the committed widths at their committed lengths, any other width over the whole grid
+    swept = {(device, finger): LENGTHS[device] if fingers else committed_lengths(device, finger)
+             for device, _, finger in jobs}
     workers = workers or min(len(jobs), os.cpu_count() or 1)
 
     for path in {table_path(device, corner["name"], finger, output) for device, corner, finger in jobs}:
@@ -330,12 +361,13 @@ def build(output=None, devices=None, corner_names=None, workers=None, folder=ROO
 
     def one(device, corner, finger):
         start = time.monotonic()
-        rows = sweep(device, corner, finger, Path(folder) / f"{device}_{corner['name']}_w{finger_label(finger)}")
+        rows = sweep(device, corner, finger, Path(folder) / f"{device}_{corner['name']}_w{finger_label(finger)}",
+                     lengths=swept[device, finger])
         return encode(device, corner, finger, rows), time.monotonic() - start
 
     # Every table is written at the end, so a failed sweep leaves the committed set as it was.
     # The longest sweeps go first, to keep every worker busy to the end.
-    jobs.sort(key=lambda job: -len(LENGTHS[job[0]]) * len(VDS[job[0]]) * len(VSB[job[0]]) * len(gate_values(job[0])))
+    jobs.sort(key=lambda job: -len(swept[job[0], job[2]]) * len(VDS[job[0]]) * len(VSB[job[0]]) * len(gate_values(job[0])))
     encoded = []
     with ThreadPoolExecutor(workers) as pool:
         futures = {pool.submit(one, *job): job for job in jobs}
@@ -521,6 +553,12 @@ class Device:
                 return [(grid, 1.0)]
         held = ", ".join(f"{grid:g}" for grid in self.lengths)
         if not self.lengths[0] < length < self.lengths[-1]:
+            grid = LENGTHS.get(self.name, ())
+            if grid and grid[0] < length < grid[-1]:
+                holding = [f"the {least:g} to {most:g} um model bin" for least, most in self.bins if inside(length, least, most)]
+                raise TableError(f"{self.where()}: l = {length:g} um lies outside the swept lengths ({held} um), in "
+                                 f"{' and '.join(holding) or 'no model bin'}, which no committed or built table holds; "
+                                 f"{sweep_command(self.name, self.finger)} sweeps every bin into {EXTRA.relative_to(ROOT)}")
             raise TableError(f"{self.where()}: l = {length:g} um lies outside the swept lengths ({held} um)")
         high = next(grid for grid in self.lengths if grid > length)
         low = self.lengths[self.lengths.index(high) - 1]
@@ -589,5 +627,15 @@ class Device:
 
 
 def device(name, corner, finger, folders=(OUTPUT, EXTRA)):
-    """The reader for a device at a corner, from the table that answers for this finger width."""
-    return Device(load(find(name, corner, finger, folders)))
+    """The reader for a device at a corner, from the table that answers for this finger width.
+    A table of the same width that holds more lengths in another folder, such as a whole sweep
+    in build/tables beside a committed table of some bins, is read in its place."""
+    path = find(name, corner, finger, folders)
+    reader = Device(load(path))
+    for folder in folders:
+        other = table_path(name, corner, reader.finger, folder)
+        if other != path and other.is_file() and len(reader.lengths) < len(LENGTHS[name]):
+            wider = Device(load(other))
+            if set(reader.lengths) < set(wider.lengths):
+                reader = wider
+    return reader

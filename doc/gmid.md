@@ -7,12 +7,15 @@ one bias point of a single finger. The length grid holds both edges of every mod
 from the device's least length up to 12 µm (20 µm for the lvt nfet) and points inside the
 wide bins. Each device has its own VDS and VSB grid, and VGS is swept in 30 mV steps.
 
-The committed tables hold every finger width that the VGA draws (0.42, 10 and 40 µm for
-nfet_01v8_lvt, 0.42 and 10 µm for pfet_01v8_lvt, and 10 µm for nfet_03v3_nvt) at ten
+The committed tables hold every finger width that the VGA draws (0.42, 5, 10 and 25 µm for
+nfet_01v8_lvt, 0.42, 10 and 15.5 µm for pfet_01v8_lvt, and 12.5 µm for nfet_03v3_nvt) at ten
 corners. These are the six corners of the specification and the kit's sf and fs sections at
-0 and 50 °C. The 60 tables take 34.0 MB of the 40 MB budget, and all of them are rebuilt in
-1 min 54 s on 8 cores (`time python -m tubrel.cli tables`). Any other finger width is swept
-on demand into `build/tables/`, for example with `make tables FINGER=1`.
+0 and 50 °C. The widths of the finger arrays (5, 25, 15.5 and 12.5 µm) are committed only in
+the length bins that the VGA draws in them, with both edges of each bin, since whole tables
+at those widths would pass the budget. The 80 tables take 29.4 MB of the 40 MB budget. The
+rest of an array width, and any other finger width, is swept on demand into `build/tables/`,
+for example with `make tables FINGER=1`, and a length in a bin that no table holds is refused
+with that command.
 
 `tables.Device` reads a table at any length inside one model bin and at any VDS, VSB and VGS
 inside the sweep. It interpolates in ln L only between two swept lengths of the same bin, so
@@ -24,7 +27,7 @@ point of gm/ID upward, because below that point the device leaks and the curve t
 The plots and tables below are read from the 10 µm tables at VDS = 0.2 V and VSB = 0. The
 native input pair is shown at its length in the VGA (L = 0.9 µm) and the PMOS loads at
 theirs (3.5 µm). The lvt nfet is shown at 1.5 µm, a length that the VGA does not draw (its
-degeneration and bump devices are 0.75 µm long and drawn in 40 µm fingers). The plots and
+degeneration and bump devices are 0.35 µm long and drawn in 25 µm fingers). The plots and
 tables were made by `python3 doc/gmid_figures.py` on the committed tables.
 
 ## Slope factor and specific current

@@ -41,8 +41,8 @@ The branch current depends on how the tail splits between the two pairs and the 
 tool sizes once at a third of the tail, solves the cells, and sizes again at the split it finds.
 
 Each group's device is read from the table of its own finger width. The degeneration diodes
-and the bump devices come from the 40 µm table of nfet_01v8_lvt, and OTA1's tail fingers of
-10.13 µm from the 10 µm table, because a table answers for fingers within 5 % of its width in
+and the bump devices come from the 25 µm table of nfet_01v8_lvt, and OTA1's tail fingers of
+10.16 µm from the 10 µm table, because a table answers for fingers within 5 % of its width in
 the same model bin. A group can take any length inside one model bin, since the tool
 interpolates in ln L only between two swept lengths of that bin. The VDS and VSB grids cover
 every bias of the VGA (the lvt nfet runs from 10 mV to 1.2 V of VDS and up to 0.8 V of VSB,
