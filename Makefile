@@ -6,11 +6,11 @@ SETUP_STAMP := build/setup.stamp
 # benches of signoff/vga.toml and the tests' subprocesses call python3 and tubrel by name.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sizes search netlist views layout tables signoff test setup clean
+.PHONY: all sizes search netlist views layout centroids tables signoff test setup clean
 .NOTPARALLEL:
 .DELETE_ON_ERROR:
 
-all: netlist layout signoff
+all: netlist layout centroids signoff
 
 # size the VGA from its specification, and refresh the committed sizes and netlist
 sizes: setup
@@ -29,8 +29,14 @@ netlist: setup
 views: setup
 	$(VENV)/bin/python -m tubrel.cli netlist --output cells/vga.spice
 
+# the layout, and the substrate ring round each OTA cell
 layout: netlist
 	$(VENV)/bin/python -m tubrel.cli layout --netlist build/cells/vga.spice --output build/layout
+	$(VENV)/bin/python -m tubrel.cli check-rings build/layout/vga.gds
+
+# each matched group's common centre in the OTA cells, read from the GDS
+centroids: layout
+	$(VENV)/bin/python -m tubrel.cli centroids build/layout/vga.gds build/cells/vga.spice
 
 # sweep every device at every corner into the committed tables, or with FINGER=1 (um)
 # sweep that finger width of every device into build/tables

@@ -4,8 +4,8 @@ Design review of the VGA
 The plan's design review found fourteen faults (R1 to R14). A second review added the mismatch
 case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
 random draw that no row caught are kept as F1 and F2. A review of the first release's sizes
-and of the next steps added T1 to T11, and the table holds all of them but T7. A review of the
-searched sizes added U1 to U14, and the table holds U1, U2, U8 and U14 so far. This table
+and of the next steps added T1 to T11, all of which the table holds. A review of the
+searched sizes added U1 to U14, and the table holds U1, U2, U8, U9, U10 and U14 so far. This table
 keeps each finding with the fix we built and the test or run that covers it. A finding whose
 part is not built yet names the part, and the row ``tubrel:review:table`` stays in
 ``signoff/pending`` until every finding has a test or a run.
@@ -139,11 +139,9 @@ names another run.
      - Tubrel's own ngspice runs without signoff's start-up lines pick other model bins.
      - degrades margin at ss_0c
      - ``tubrel/spice.py`` gives every run folder signoff's start-up lines, and the device
-       tables are swept as single 10 µm fingers. The layout draws 10 µm fingers, except for the
-       degeneration diodes and bump devices, whose 40 µm fingers keep the extracted netlist
-       small enough for the mismatch runs. Both widths fall in the same model bin (fingers
-       from 7 µm up at L = 0.75 µm), and gm/ID differs by 0.01 % (weak inversion) to 0.05 %
-       between one 40 µm finger and four 10 µm fingers.
+       tables are swept on single fingers. Each group's tables are swept at the finger width
+       that its array draws (12.5 µm for the pair, 25 µm for the degeneration and bump
+       devices, 15.5 µm for the loads, 5 µm for the NMOS mirror and 10 µm elsewhere).
      - ``tests/test_tables.py``: a native device of 160 µm in four fingers runs and one of
        1.2 µm in four fingers is refused by ngspice; the ``headroom`` bench at ss_0c on the
        schematic agrees with ``signoff sim`` within 1 mV at every node voltage that its summary
@@ -212,9 +210,15 @@ names another run.
      - Layout matching. Matched devices sit far apart, and the bank units are placed in netlist
        order. The kit's mismatch models have no gradients, so sign-off cannot see it.
      - degrades the gain law on silicon; stretch row area
-     - Not built yet. The area grew to 118,959 µm² with the S3 sizes, against the 40,000 µm²
-       stretch row.
-     - none yet (``tubrel:layout:common_centroid``)
+     - Each OTA cell is drawn as finger arrays inside one substrate ring: the pair as
+       (AA)(BB)(BB)(AA), the degeneration and bump row as A C B D D B C A repeated, the PMOS
+       loads and copies as two rows of which the second is the first reversed, and the NMOS
+       mirror as A B B A, each with dummies. Every device of these groups has its gate-area
+       centroid on its group's centre (0.000 µm in every OTA cell against our own 0.5 µm
+       bound). The bank is still placed in netlist order, and its common-centroid arrays are
+       not built yet.
+     - ``make centroids`` (``tubrel centroids`` in CI, ``tests/test_centroids.py``); the bank
+       has none yet (``tubrel:layout:common_centroid``)
    * - F1
      - The cascode gate vcp shorted to inp. Every binding row was still met, but the input
        drew 33 nA (tt_0c) to 74 nA (ss_0c), and the PMOS loads kept only about 96 mV of VSD at
@@ -300,12 +304,24 @@ names another run.
      - ``tests/test_table_reading.py`` (the trimmed tail's finger against a direct run, a
        finger just past 5 % on either side, the nearer of two tables in either order, and a
        table in another width bin)
+   * - T7
+     - Rail-tied end dummies cannot share diffusion with the input pair or the degeneration
+       chain, whose ends are the sources or the tail. Such a dummy would short that node to a
+       rail or stay in LVS as an extra device, since sign-off drops only dummies whose three
+       terminals are one net.
+     - blocks lvs
+     - A dummy takes the net of the diffusion it shares on gate, drain and source. The
+       degeneration row's dummies sit on the tail, the PMOS rows' on ``vdd`` and the NMOS
+       mirror's on ``vss``, and the pair's dummies stand on their own diffusion tied to
+       ``vss``. LVS matches with the dummies dropped.
+     - sign-off's lvs on the arrayed layout; ``tests/test_arrays.py`` (dummy nets)
    * - T8
      - Tables for every width in every bin would break the 40 MB budget.
      - minor
-     - The committed set holds only the widths that the VGA draws (0.42, 10 and 40 µm for
-       the lvt nfet, 0.42 and 10 µm for the lvt pfet, 10 µm for the native device), 34.0 MB
-       at ten corners. ``make tables FINGER=1`` sweeps any other width into ``build/tables/``.
+     - The committed set holds only the widths that the VGA draws (0.42, 5, 10 and 25 µm for
+       the lvt nfet, 0.42, 10 and 15.5 µm for the lvt pfet, 12.5 µm for the native device),
+       29.4 MB at ten corners, with the array widths in their drawn length bins only (U10).
+       ``make tables FINGER=1`` sweeps any other width into ``build/tables/``.
      - ``tests/test_tables.py`` (size of the committed set, a table for every finger width of
        the sizes file)
    * - T9
@@ -380,6 +396,23 @@ names another run.
        ff_50c, its tightest corner.
      - ``gain_step`` bench (the DC points are printed as ``dc_r1_mv`` and ``dc_r10_mv`` beside
        the law's ``law_r1_mv`` and ``law_r10_mv``); ``tests/test_step.py``
+   * - U9
+     - PMOS rows of 15.5 µm fingers with one n-tap strip a row fail LU.3, which reaches about
+       14.5 µm from a tap.
+     - blocks drc
+     - Every PMOS row has an n-tap strip on both long sides (three strips for two rows, the
+       middle one shared), and the strips join into one ring. P-tap strips between the NMOS
+       rows serve LU.2 in the same way.
+     - sign-off's drc (the kit's KLayout deck and Magic's full rules) on the arrayed layout;
+       ``make layout`` (``tubrel check-rings``, ``tests/test_rings.py``)
+   * - U10
+     - Whole tables at the arrays' finger widths come to about 46 MB against the 40 MB budget.
+     - breaks a budget
+     - The committed tables of the arrays' widths hold only the length bins that each width
+       draws, with both edges of each bin, and ``make tables FINGER=...`` sweeps the rest into
+       ``build/tables/``.
+     - ``tests/test_tables.py`` (size of the committed set, a length in a bin that is not
+       committed refused with the command that sweeps it)
    * - U14
      - The PMOS cascode under the inverting side's copy drawn twice as wide passed every row
        that the random draw tried. The review read the systematic offset at I1/I2 = 10 moving

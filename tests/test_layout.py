@@ -1,13 +1,12 @@
 import hashlib
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from tubrel import layout, netlist, sizes
-from tubrel.layout import LayoutError, floorplan, reader
-from tubrel.layout.devices import Template
-from tubrel.layout.geometry import Rect, Shapes
+from tubrel.layout import LayoutError, cells, floorplan, reader
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -213,18 +212,41 @@ def test_refuses_a_folder_it_did_not_write(tmp_path):
     assert (output / "notes.txt").read_text() == "keep\n"
 
 
-def stand_in(device):
-    pins = {"b": (0, 200), "d": (160, 380), "s": (320, 20), "g": (480, 300)}
-    return Template(f"cell_{device.model}", Shapes(), pins, Rect(-60, 0, 540, 400), device.thick, device.polarity)
+def blocks(read):
+    grouped = {}
+    for device in read.devices:
+        grouped.setdefault(device.group, []).append(device)
+    return [cells.draw_block(read.top, group, devices) for group, devices in grouped.items()]
 
 
 def test_tail_reaches_ota_by_one_via(rendered):
     read = rendered[1]
-    plan = floorplan.plan(read, {device.name: stand_in(device) for device in read.devices})
-    tail = next(trunk for trunk in plan.trunks if trunk.net == "tail1")
-    assert sorted({track.row.block for track in tail.tracks}) == ["xbank", "xota1"]
-    assert [track.row.block for track in tail.tracks].count("xota1") == 1
+    drawn = blocks(read)
+    plan = floorplan.plan(read, drawn)
+    member = next(member for row in plan.rows for member in row.members if member.device.group == "xota1")
+    x, _ = member.pin("tail1")
+    row = next(row for row in plan.rows if member in row.members)
     vias = [(rect.center_x, rect.center_y) for layer, rect in plan.shapes.paint if layer == "via3"]
-    for track in tail.tracks:
-        assert vias.count((tail.x, track.y)) == 1
+    assert vias.count((x, row.tracks["tail1"].y)) == 1
     assert [label[0] for label in plan.labels] == read.ports
+
+
+def test_ota_cells_hold_every_finger_once(rendered):
+    read = rendered[1]
+    for cell in blocks(read):
+        drawn = [finger for row in cell.rows for finger, _ in row.fingers if not finger.dummy]
+        group = cell.name.split("_", 1)[1]
+        expected = sum(device.nf for device in read.devices if device.group == group)
+        assert len(drawn) == expected, cell.name
+
+
+def test_an_arrangement_that_misses_a_finger_is_refused(rendered):
+    read = rendered[1]
+    devices = [device for device in read.devices if device.group == "xota1"]
+    short = [replace_nf(device, device.nf - 1) if device.name.endswith("xdeg_n") else device for device in devices]
+    with pytest.raises(LayoutError, match="xdeg_n"):
+        cells.draw_block(read.top, "xota1", short)
+
+
+def replace_nf(device, nf):
+    return replace(device, nf=nf, w=device.w / device.nf * nf)

@@ -1,10 +1,12 @@
-"""Command line: tubrel size, tubrel netlist, tubrel layout, tubrel tables."""
+"""Command line: tubrel size, netlist, layout, check-rings, centroids and tables."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
 from . import kit, layout, netlist, search, simulate, size, sizes, spec, spice, tables
+from .layout import centroids, rings
 
 NETLIST = "build/cells/vga.spice"
 
@@ -54,6 +56,17 @@ def main(argv=None):
     draw.add_argument("--netlist", default=NETLIST)
     draw.add_argument("--output", default="build/layout")
 
+    guard = commands.add_parser("check-rings", help="check the tap rings round the OTA cells of a GDS")
+    guard.add_argument("gds", help="for example build/layout/vga.gds")
+    guard.add_argument("--cells", default=rings.CELLS, help=f"the cells to check (default: {rings.CELLS})")
+
+    centre = commands.add_parser("centroids", help="measure the common centroids of the matched groups of the OTA cells")
+    centre.add_argument("gds", help="for example build/layout/vga.gds")
+    centre.add_argument("netlist", help=f"for example {NETLIST}")
+    centre.add_argument("--cells", default=rings.CELLS, help=f"the cells to measure (default: {rings.CELLS})")
+    centre.add_argument("--bound", type=float, default=centroids.BOUND_UM,
+                        help=f"the largest offset of a device from its group's centre, in um (default: {centroids.BOUND_UM:g})")
+
     sweep = commands.add_parser("tables", help="sweep the kit's devices into tests/cases/tables/")
     sweep.add_argument("--device", action="append", help="one device (default: every device)")
     sweep.add_argument("--corner", action="append", help="one corner of the specification or a crossed section such as sf_0c (default: every one)")
@@ -101,6 +114,18 @@ def main(argv=None):
                 f"tubrel: {result.gds}: {result.devices} transistors, "
                 f"{result.width_um:.2f} x {result.height_um:.2f} um = {result.area_um2:.0f} um2, {result.seconds:.1f} s"
             )
+        elif arguments.command in ("check-rings", "centroids"):
+            if arguments.command == "check-rings":
+                failures = rings.check(arguments.gds, arguments.cells, report=print)
+            else:
+                if not (math.isfinite(arguments.bound) and arguments.bound > 0):
+                    raise layout.LayoutError(f"centroids: --bound {arguments.bound:g} is not a positive distance")
+                failures = centroids.check(arguments.gds, arguments.netlist, arguments.cells, arguments.bound,
+                                           report=print)
+            for failure in failures:
+                print(f"tubrel: {failure}", file=sys.stderr)
+            if failures:
+                return 1
         elif arguments.command == "tables":
             if arguments.workers is not None and arguments.workers < 1:
                 raise tables.TableError(f"tables: --workers {arguments.workers} is not a positive count")

@@ -1,12 +1,11 @@
-"""Builds the VGA layout from its netlist: kit device cells, placed and wired, written as GDS by Magic."""
+"""Builds the VGA layout from its netlist: a cell of finger arrays for each block, placed and wired, written as GDS by Magic."""
 
 import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
-from . import devices, floorplan, magic, reader
+from . import cells, floorplan, magic, reader
 from .errors import LayoutError
 from .geometry import microns
 
@@ -26,8 +25,8 @@ class Result:
         return self.width_um * self.height_um
 
 
-# Every run writes the device script first, so it marks a folder that a run may replace
-MARKER = "devices.tcl"
+# Every run writes the cell script first, so it marks a folder that a run may replace
+MARKER = "cells.tcl"
 
 
 def check_output(output):
@@ -60,23 +59,21 @@ def build(netlist_path, output):
 
 
 def draw(netlist, output):
-    # one generated cell for each transistor size
-    sizes = {device.name: devices.CellSize.of(device) for device in netlist.devices}
-    distinct = sorted(set(sizes.values()), key=lambda size: size.name)
-    script = output / "devices.tcl"
-    script.write_text(devices.generation_script(distinct, output))
-    magic.run(script, output, output / "devices.log")
+    floorplan.check_substrate(netlist.devices)
 
-    templates = {}
-    for size in distinct:
-        path = output / f"{size.name}.mag"
-        if not path.is_file():
-            raise LayoutError(f"magic did not write {path}; see {output / 'devices.log'}")
-        device = kit.MODELS[size.model]
-        templates[size] = devices.template(devices.measure(path, size), device.polarity, device.thick)
+    # one cell for each top-level instance, inside its own ring
+    grouped = {}
+    for device in netlist.devices:
+        grouped.setdefault(device.group, []).append(device)
+    blocks = [cells.draw_block(netlist.top, group, devices) for group, devices in grouped.items()]
+    script = output / MARKER
+    script.write_text(magic.cell_script(blocks, output))
+    magic.run(script, output, output / "cells.log")
+    for block in blocks:
+        if not (output / f"{block.name}.mag").is_file():
+            raise LayoutError(f"magic did not write {block.name}.mag; see {output / 'cells.log'}")
 
-    plan = floorplan.plan(netlist, {name: templates[size] for name, size in sizes.items()})
-
+    plan = floorplan.plan(netlist, blocks)
     gds = output / f"{netlist.top}.gds"
     script = output / f"{netlist.top}.tcl"
     script.write_text(magic.top_script(plan, netlist.top, output, gds))

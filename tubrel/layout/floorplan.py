@@ -1,9 +1,8 @@
-"""Places the transistors in rows and wires them by a fixed scheme.
+"""Places the block cells in rows and wires them by a fixed scheme.
 
-Each top-level instance fills rows of its own, thick-oxide devices first, then thin nfets, then
-pfets. Every net used in a row gets one metal4 track over that row; each device pin reaches its
-track by a metal3 strap with a via3 where they cross. A net with tracks in several rows has a
-metal3 trunk right of the rows, joined to each of its tracks by one via3.
+Every net used in a row gets one metal4 track over that row; each cell's pin, the top of its
+metal3 spine, reaches the track by a metal3 strap with a via3 where they cross. A net with tracks
+in several rows has a metal3 trunk right of the rows, joined to each of its tracks by one via3.
 """
 
 from dataclasses import dataclass, field
@@ -17,16 +16,31 @@ WIDTH_STEP = units(5.0)
 TRACK_LEAST = units(1.0)
 MOST_ASPECT = 2.0
 
-# room between footprints: (polarity, thick) of each side
-SAME_NFET_GAP = units(0.8)
-SAME_PFET_GAP = units(1.4)
-MIXED_GAP = units(2.0)
+# room between the rings of neighbouring cells
+CELL_GAP = units(1.0)
+
+
+@dataclass
+class Template:
+    """A block cell as the floorplan sees it: its pins and the room it needs."""
+
+    cell: str
+    pins: dict
+    footprint: Rect
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    group: str
+    ports: tuple
+
+    def nets(self):
+        return {net: net for net in self.ports}
 
 
 def gap(left, right):
-    if (left.polarity, left.thick) != (right.polarity, right.thick):
-        return MIXED_GAP
-    return SAME_PFET_GAP if left.polarity == "p" else SAME_NFET_GAP
+    return CELL_GAP
 
 
 @dataclass
@@ -119,7 +133,7 @@ def extent(rows):
 def choose_rows(groups, templates):
     """Takes the row width with the least area among shapes no more than twice as long as wide."""
     widest = max(template.footprint.width for template in templates.values())
-    total = sum(template.footprint.width + MIXED_GAP for template in templates.values())
+    total = sum(template.footprint.width + CELL_GAP for template in templates.values())
     best = None
     width = widest
     while width <= total + WIDTH_STEP:
@@ -163,7 +177,6 @@ def strap(shapes, x, pin_y, track_y):
         middle = (low + high) // 2
         low, high = middle - STRAP_LEAST // 2, middle + STRAP_LEAST // 2
     shapes.add("metal3", Rect(x - STRAP_HALF, low, x + STRAP_HALF, high))
-    shapes.via3(x, track_y)
 
 
 def assign_trunks(rows, right):
@@ -204,23 +217,22 @@ def check_substrate(devices):
         raise LayoutError(f"nfet bulks on {', '.join(sorted(substrate))}, but all nfets share one substrate tie")
 
 
-def plan(netlist, templates):
+def plan(netlist, cells):
     check_substrate(netlist.devices)
-    rows = choose_rows(blocks(netlist.devices), templates)
+    blocks = [Block(cell.name, cell.name.split("_", 1)[1], tuple(cell.pins)) for cell in cells]
+    templates = {cell.name: Template(cell.name, cell.pins, cell.bounds) for cell in cells}
+    rows = choose_rows([("top", blocks)], templates)
     stack(rows)
 
+    # straps from every pin to its track
     shapes = Shapes()
     for row in rows:
+        lay_tracks(row)
         for member in row.members:
-            shapes.extend(member.template.shapes, member.x, member.y)
-
-    # straps from every pin to its track
-    for row in rows:
-        pins = lay_tracks(row)
-        for net, points in pins.items():
-            track = row.tracks[net]
-            for x, y in points:
-                strap(shapes, x, y, track.y)
+            for terminal, net in member.device.nets().items():
+                x, y = member.pin(terminal)
+                strap(shapes, x, y, row.tracks[net].y)
+                shapes.via3(x, row.tracks[net].y)
 
     # trunks between rows
     right = max(row.width for row in rows) + TRUNK_GAP

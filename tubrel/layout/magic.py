@@ -36,21 +36,36 @@ def run(script, folder, log):
         raise LayoutError(f"magic failed on {script} (exit {result.returncode}); see {log}")
 
 
+def paint(lines, shapes):
+    for layer, rect in shapes.paint:
+        lines.append(f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}")
+        lines.append(f"paint {layer}")
+
+
+def cell_script(blocks, folder):
+    lines = [f"cd {{{Path(folder).resolve()}}}", "drc off", "snap internal"]
+    for block in blocks:
+        lines += [f"load {block.name} -silent", "box values 0 0 0 0"]
+        paint(lines, block.shapes)
+        for name, layer, rect in block.labels:
+            lines.append(f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}")
+            lines.append(f"label {name} c {layer}")
+        lines.append(f"save {block.name}")
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
 def top_script(floorplan, top, folder, gds):
     lines = [f"cd {{{Path(folder).resolve()}}}", "drc off", "snap internal", f"load {top} -silent"]
     lines.append("box values 0 0 0 0")
 
-    # device cells
+    # block cells
     for row in floorplan.rows:
         for member in row.members:
             lines.append(f"getcell {member.template.cell} child 0 0 parent {member.x} {member.y}")
 
-    # wiring, layer by layer
-    for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):
-        for painted, rect in floorplan.shapes.paint:
-            if painted == layer:
-                lines.append(f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}")
-                lines.append(f"paint {layer}")
+    # wiring
+    paint(lines, floorplan.shapes)
 
     # ports
     for name, index, layer, rect in floorplan.labels:

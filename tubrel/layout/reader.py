@@ -10,9 +10,11 @@ from pathlib import Path
 
 from .. import kit
 from ..spice import logical_lines
-from .devices import LEAST_MULTIFINGER_L
 from .errors import LayoutError
 from .geometry import SIZE_DECIMALS, SIZE_GRID_NM, on_size_grid
+
+# Below this length the gate contacts of neighbouring fingers would sit closer than poly spacing
+LEAST_MULTIFINGER_L = 0.26
 
 
 @dataclass(frozen=True)
