@@ -240,12 +240,23 @@ def test_ota_cells_hold_every_finger_once(rendered):
         assert len(drawn) == expected, cell.name
 
 
+@pytest.mark.parametrize("name, nf", [("xdeg_n", 23), ("xbump1_lo", 48), ("xdiode_n", 4), ("xpair_p", 5)])
+def test_unequal_devices_of_a_matched_set_are_drawn_whole(rendered, name, nf):
+    read = rendered[1]
+    devices = [device for device in read.devices if device.group == "xota1"]
+    changed = [replace_nf(device, nf) if device.name.endswith(name) else device for device in devices]
+    cell = cells.draw_block(read.top, "xota1", changed)
+    drawn = [finger.device for row in cell.rows for finger, _ in row.fingers]
+    assert drawn.count(name) == nf
+
+
 def test_an_arrangement_that_misses_a_finger_is_refused(rendered):
     read = rendered[1]
     devices = [device for device in read.devices if device.group == "xota1"]
-    short = [replace_nf(device, device.nf - 1) if device.name.endswith("xdeg_n") else device for device in devices]
-    with pytest.raises(LayoutError, match="xdeg_n"):
-        cells.draw_block(read.top, "xota1", short)
+    items, parts = cells.ota(devices, "xota1")
+    items[0].segments[0].remove("xdiode_n")
+    with pytest.raises(LayoutError, match="draws 1 fingers of xota1/xdiode_n, which has nf = 2"):
+        cells.count(items, parts, devices, "xota1")
 
 
 def replace_nf(device, nf):

@@ -86,34 +86,38 @@ def count(spec_items, parts, devices, block):
             )
 
 
-def steps(nf, step, name):
-    if nf % step:
-        raise LayoutError(f"{name} has nf = {nf}; its array draws fingers in groups of {step}")
-    return nf // step
+def matched(fingers, names, step):
+    """The whole groups of fingers that every device of a matched set can give to its pattern,
+    and each device's fingers left over. A set of unequal devices is still drawn whole, with
+    the surplus in a segment of its own beside the pattern."""
+    whole = min(fingers[name] for name in names) // step
+    surplus = []
+    for name in names:
+        extra = fingers[name] - whole * step
+        if extra:
+            surplus += [BREAK] + [name] * extra
+    return whole, surplus[1:]
+
+
+def segments(pattern, surplus):
+    return [segment for segment in (pattern, surplus) if any(token not in (DUMMY, BREAK) for token in segment)]
 
 
 def ota(devices, block):
     """The arrangement of an OTA cell."""
     parts = parts_of(devices)
     fingers = {name: next(d.nf for d in devices if d.name.endswith("/" + name)) for name in parts}
-    mirror = steps(fingers["xdiode_n"], 2, "xdiode_n")
-    pair = steps(fingers["xpair_p"], 4, "xpair_p")
-    chain = steps(fingers["xdeg_p"], 4, "xdeg_p")
-    loads = steps(fingers["xload_p"], 4, "xload_p")
-    for name, expected in (("xpair_n", "xpair_p"), ("xdeg_n", "xdeg_p"), ("xmirror_n", "xdiode_n"),
-                           ("xcopy_p", "xload_p"), ("xload_n", "xload_p"), ("xcopy_n", "xload_p")):
-        if fingers[name] != fingers[expected]:
-            raise LayoutError(f"{block}: {name} has {fingers[name]} fingers and {expected} {fingers[expected]}")
-    for name in ("xbump1_lo", "xbump1_hi", "xbump2_lo", "xbump2_hi"):
-        if fingers[name] != fingers["xdeg_p"]:
-            raise LayoutError(f"{block}: {name} has {fingers[name]} fingers and xdeg_p {fingers['xdeg_p']}")
+    mirror, mirror_rest = matched(fingers, ("xdiode_n", "xmirror_n"), 2)
+    pair, pair_rest = matched(fingers, ("xpair_p", "xpair_n"), 4)
+    chain, chain_rest = matched(fingers, ("xdeg_p", "xdeg_n", "xbump1_lo", "xbump1_hi", "xbump2_lo", "xbump2_hi"), 4)
+    loads, loads_rest = matched(fingers, ("xload_p", "xcopy_p", "xload_n", "xcopy_n"), 4)
 
     # NMOS mirror as A B B A, the cascodes and the pair in one band
     diode, copy = ["xdiode_n"] * mirror, ["xmirror_n"] * mirror
     pair_unit = ["xpair_p"] * 2 + ["xpair_n"] * 4 + ["xpair_p"] * 2
-    band = RowSpec("n", [[DUMMY] + diode + [BREAK] + copy * 2 + [BREAK] + diode + [DUMMY],
-                         ["xdcasc_n", BREAK, "xcasc_n"],
-                         [DUMMY, BREAK] + pair_unit * pair + [BREAK, DUMMY]], "vss")
+    band = RowSpec("n", segments([DUMMY] + diode + [BREAK] + copy * 2 + [BREAK] + diode + [DUMMY], mirror_rest)
+                   + [["xdcasc_n", BREAK, "xcasc_n"]]
+                   + segments([DUMMY, BREAK] + pair_unit * pair + [BREAK, DUMMY], pair_rest), "vss")
 
     # degeneration diodes and bump stacks, A C B D D B C A, every group ending on the tail
     a = ["xdeg_p"] * 2
@@ -121,14 +125,14 @@ def ota(devices, block):
     c = ["xbump1_lo", "xbump1_hi", "xbump1_hi", "xbump1_lo"]
     d = ["xbump2_lo", "xbump2_hi", "xbump2_hi", "xbump2_lo"]
     tail = parts["xdeg_p"].source
-    chain_row = RowSpec("n", [[DUMMY] + (a + c + b + d + d + b + c + a) * chain + [DUMMY]], tail)
+    chain_row = RowSpec("n", segments([DUMMY] + (a + c + b + d + d + b + c + a) * chain + [DUMMY], chain_rest), tail)
 
     # PMOS loads and copies in two-finger groups, the second row the first reversed
     cycle = ["xload_p", "xcopy_p", "xload_n", "xcopy_n", "xcopy_n", "xload_n", "xcopy_p", "xload_p"]
     groups = [cycle[index % len(cycle)] for index in range(loads * 4)]
     first = [name for name in groups for _ in range(2)]
     vdd = parts["xload_p"].source
-    load_low = RowSpec("p", [[DUMMY] + first + [DUMMY]], vdd)
+    load_low = RowSpec("p", segments([DUMMY] + first + [DUMMY], loads_rest), vdd)
     cascodes = ["xlcasc_p", BREAK, "xlcasc_n", BREAK, "xcasc_p", BREAK, "xccasc_n"]
     load_high = RowSpec("p", [[DUMMY] + first[::-1] + [DUMMY], cascodes], vdd)
 
