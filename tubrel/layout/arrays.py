@@ -36,7 +36,7 @@ TRACK_PITCH = 120
 STUB_HALF = 26
 
 LAYERS = {
-    # (diffusion, contact, gate) by (polarity, thick)
+    # (diffusion, contact, gate) of the three devices that tubrel/kit.py knows, by (polarity, thick)
     ("n", False): ("ndiff", "ndiffc", "nmoslvt"),
     ("n", True): ("mvndiff", "mvndiffc", "nnmos"),
     ("p", False): ("pdiff", "pdiffc", "pmoslvt"),
@@ -195,7 +195,6 @@ class Row:
     fingers: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
-    left: int = 0
     right: int = 0
 
     def bounds(self):

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from . import arrays
 from .arrays import BREAK, DUMMY, Part
 from .errors import LayoutError
-from .geometry import GRID_UM, Rect, Shapes
+from .geometry import Rect, Shapes, units
 
 RING = 46
 TAP = 34
@@ -28,10 +28,6 @@ STRAP_STEP = 2000
 TRACK_END = 40
 
 TAPS = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
-
-
-def units(microns):
-    return round(microns / GRID_UM)
 
 
 def local(net, group):

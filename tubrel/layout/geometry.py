@@ -59,15 +59,12 @@ def box(x, y, half_width, half_height):
     return Rect(x - half_width, y - half_height, x + half_width, y + half_height)
 
 
-# Magic draws a via as its cut plus the least enclosure, so via1 is 0.26 um square
-VIA1_HALF = 26
-VIA2_HALF = 28
+# Magic draws a via as its cut plus the least enclosure
 VIA3_HALF = 32
 VIA_END = 10
 
 STRAP_HALF = 42
 TRACK_HALF = 40
-BAR_HALF = 38
 PITCH = 160
 STRAP_LEAST = 120
 
@@ -84,20 +81,6 @@ class Shapes:
     def extend(self, other, dx=0, dy=0):
         for layer, rect in other.paint:
             self.paint.append((layer, rect.moved(dx, dy)))
-
-    def via1(self, x, y, vertical=True):
-        self.add("via1", box(x, y, VIA1_HALF, VIA1_HALF))
-        if vertical:
-            self.add("metal1", box(x, y, VIA1_HALF, VIA1_HALF + VIA_END))
-            self.add("metal2", box(x, y, VIA1_HALF, VIA1_HALF + VIA_END))
-        else:
-            self.add("metal1", box(x, y, VIA1_HALF + VIA_END, VIA1_HALF))
-            self.add("metal2", box(x, y, VIA1_HALF, VIA1_HALF + VIA_END))
-
-    def via2(self, x, y):
-        self.add("via2", box(x, y, VIA2_HALF, VIA2_HALF))
-        self.add("metal2", box(x, y, VIA2_HALF, VIA2_HALF + VIA_END))
-        self.add("metal3", box(x, y, VIA2_HALF + VIA_END, VIA2_HALF + 5))
 
     def via3(self, x, y):
         self.add("via3", box(x, y, VIA3_HALF, VIA3_HALF))
