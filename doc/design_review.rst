@@ -314,7 +314,8 @@ names another run.
        degeneration row's dummies sit on the tail, the PMOS rows' on ``vdd`` and the NMOS
        mirror's on ``vss``, and the pair's dummies stand on their own diffusion tied to
        ``vss``. LVS matches with the dummies dropped.
-     - sign-off's lvs on the arrayed layout; ``tests/test_arrays.py`` (dummy nets)
+     - sign-off's lvs in the sign-off of the arrays (``doc/results.md``, section The OTA
+       cells as finger arrays); ``tests/test_arrays.py`` (dummy nets)
    * - T8
      - Tables for every width in every bin would break the 40 MB budget.
      - minor
@@ -403,7 +404,8 @@ names another run.
      - Every PMOS row has an n-tap strip on both long sides (three strips for two rows, the
        middle one shared), and the strips join into one ring. P-tap strips between the NMOS
        rows serve LU.2 in the same way.
-     - sign-off's drc (the kit's KLayout deck and Magic's full rules) on the arrayed layout;
+     - sign-off's drc (the kit's KLayout deck and Magic's full rules) in the sign-off of the
+       arrays;
        ``make layout`` (``tubrel check-rings``, ``tests/test_rings.py``)
    * - U10
      - Whole tables at the arrays' finger widths come to about 46 MB against the 40 MB budget.

@@ -28,7 +28,7 @@ The two commands that a fresh machine needs are `make`, which builds the VGA and
 | `make views` | renders the committed `cells/vga.spice`, after a change of sizes or templates |
 | `make layout` | draws `build/layout/vga.gds` with Magic from `build/cells/vga.spice`, then checks the substrate ring round each OTA cell with `tubrel check-rings` |
 | `make centroids` | prints each matched group's offsets from its common centre in every OTA cell with `tubrel centroids`, and fails over 0.5 µm |
-| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, about 14 minutes on 8 cores (spec 448 s and faults 331 s in the sign-off of commit 7c32c80, which had nine faults of the ten) |
+| `make signoff` | runs `signoff run signoff/vga.toml` on what was built, about 16 minutes on 8 cores (spec 532 s and faults 370 s in CI's run on a clean clone of commit 731f970) |
 | `make test` | runs the tests with pytest, 3 to 5 minutes on 8 cores (3 min 6 s at commit 7c32c80, and 3 min 36 s and 4 min 33 s on earlier trees) |
 | `make tables` | sweeps the three VGA devices at the finger widths the VGA draws, at the six corners of the specification and at the kit's sf and fs sections, into `tests/cases/tables/` (1 min 54 s on 8 cores, from `time python -m tubrel.cli tables`, before the array widths were added). `make tables FINGER=1` sweeps 1 um fingers of every device into `build/tables/` |
 | `make setup` | makes the checkout's environment `.venv` and installs the package and its test tools into it with `pip install -e .[test]`, again only after `pyproject.toml` changes or `make clean` |

@@ -70,6 +70,79 @@ difference is the tool's systematic error at tt_50c (+0.39 dB predicted, +0.59 d
 at I1/I2 = 1). The offset sigma rose from 1.03 to 1.53 mV, inside the 1.78 mV that the search
 holds. The area row is still missed, by 26,143 µm² (see The area row below).
 
+## The OTA cells as finger arrays
+
+Each OTA cell is now one Magic cell of finger arrays inside one substrate ring, where each
+transistor used to be a generator cell with a ring of its own. The rows are drawn by one
+pattern function from a sequence of device names (README, section Layout). The NMOS mirror is
+A B B A in one row with the cascodes beside it, and the pair sits in the same band as
+(AA)(BB)(BB)(AA) between end dummies on their own diffusion. The degeneration and bump row is
+one diffusion, A C B D D B C A six times over, and the PMOS loads and copies are two rows in
+one n-well, the second row the first reversed, with the PMOS cascodes at the end of the second
+row. The arrays changed the finger counts but no size (pair 4 fingers, degeneration and bump
+24, loads 20, NMOS mirror 2). `make sizes` with the new finger widths kept every width and
+length and moved OTA1's tail trim from +1.54 to +1.55 %, and its predicted and simulated
+figures on the schematic moved by 0.01 dB or less in every gain row.
+
+| | Study of the plan | Drawn |
+|---|---|---|
+| OTA cell (µm) | 98.5 × 82.1 (8,087 µm²) | 126.3 × 94.9 (11,986 µm²) |
+| block (µm²) | about 40,100 to 41,000 | 68,761 |
+
+The cell is wider than the study's because the rows' nets are joined on 17 metal3 spines at its
+right edge, at 0.8 µm pitch (17.6 µm with the n-well's edge and the ring), and the PMOS
+cascodes add 9 µm to the second PMOS row. It is taller because each row keeps its gate tracks above it and,
+in the NMOS band, its diffusion tracks below it. The block grew from 66,143 to 68,761 µm²,
+since the bank and the bias cell are still drawn in netlist order and the six cells sit in
+rows with empty ends (see The area row below).
+
+`make layout` checks the rings with `tubrel check-rings`: each OTA cell's p-tap ring is one
+polygon with three holes under one piece of li1 and holds all of the cell's 252 gates, and its
+n-tap ring is one polygon with two holes holding the 88 PMOS gates. `make centroids` reads
+every device of the five matched groups at 0.000 µm from its group's centre in all four cells,
+against our own bound of 0.5 µm. Both were run once on a copy whose layout was broken on
+purpose. With the second PMOS row drawn in the first row's order instead of reversed,
+`tubrel centroids` read the loads and copies 1.374 and 0.458 µm off centre and failed. That is
+the hand figure: in a row of twenty two-finger groups at 4.58 µm, the load's groups at
+positions 0, 7, 8, 15 and 16 average 9.2 against the row's centre of 9.5, and 0.3 groups is
+1.374 µm. With the ring's left side cut by 0.4 µm, `tubrel check-rings` found 1,277.5 µm² of
+gate outside the holes of every OTA cell's ring and failed.
+
+A run of `.ci/run` on a clean clone of commit 731f970, which we call the sign-off of the
+arrays, ended SIGNOFF PASS in 18 min 44 s on 8 cores. It was DRC clean in the kit's KLayout
+deck and Magic's full rules, matched LVS with the dummies dropped, met 25 of 25 rows and
+caught 10 of 10 planted faults. Two faults draw one device of a matched set wider
+(`bump_device_wide` and `nmos_diode_wide`), and the arrays draw such a set whole, with the
+surplus fingers in a segment beside the pattern. The figures below are least to greatest over
+the six corners, against the sign-off of commit 7c32c80.
+
+| Row | Limit | Commit 7c32c80 | Arrays |
+|---|---|---|---|
+| supply_current (µA) | ≤ 10 | 7.48 to 7.76 | 7.49 to 7.77 |
+| gain_range (dB) | ≥ 20 | 24.62 to 25.14 | 24.60 to 25.12 |
+| gain_error_r1 (dB) | ±1 | +0.40 to +0.59 | +0.41 to +0.60 |
+| gain_error_r3p16 (dB) | ±1 | +0.06 to +0.08 | +0.07 to +0.09 |
+| gain_error_r10 (dB) | ±1 | -0.60 to -0.41 | -0.61 to -0.41 |
+| bandwidth (kHz) | ≥ 20 | 62.3 to 78.7 | 61.1 to 77.4 |
+| thd (%) | ≤ 1 | 0.29 to 0.37 | 0.29 to 0.37 |
+| input_noise (µVrms) | ≤ 20 | 10.43 to 13.00 | 10.40 to 12.96 |
+| gain_error_r1_mismatch (dB) | ±1 | +0.72 to +0.91 | +0.64 to +0.83 |
+| gain_error_r3p16_mismatch (dB) | ±1 | +0.37 to +0.41 | +0.30 to +0.34 |
+| gain_error_r10_mismatch (dB) | ±1 | -0.83 to -0.65 | -0.89 to -0.68 |
+| thd_mismatch (%) | ≤ 1 | 0.52 to 0.71 | 0.62 to 0.84 |
+| bandwidth_least (kHz) | ≥ 20 | 27.8 to 42.2 | 27.8 to 42.2 |
+| psrr_every_setting (dB) | ≥ 50 | 61.8 to 63.4 | 64.0 to 65.9 |
+| input_cm_gain_error (dB) | ±1 | -0.73 to +0.73 | -0.73 to +0.74 |
+| gain_step_glitch (mV) | ≤ 15 | 1.61 to 3.24 | 1.42 to 3.06 |
+| offset_sigma at tt_0c, stretch (mV) | ≤ 2 | 1.53 | 1.69 |
+| area, stretch (µm²) | ≤ 40,000 | 66,143, missed | 68,761, missed |
+
+The rows without mismatch moved by no more than their wiring. The rows over mismatch moved
+more, the THD samples by up to 0.13 % and the offset sigma from 1.53 to 1.69 mV. The kit draws
+a mismatch value for each extracted finger, so a new finger count is a new draw of the same
+40 seeds as well as a new layout, and we have not separated the two. The worst THD sample,
+0.84 % at ff_0c, keeps 0.16 % to its limit.
+
 ## The sign-off before, of the tables-per-finger sizes
 
 `tubrel size` reads every group from a device table of the group's own finger width, so the
@@ -174,15 +247,17 @@ Figures of the sign-off of the searched sizes.
 Every binding row is met at every corner. signoff runs the offset row's 40 samples at tt_0c
 only.
 
-**The area row.** The block is the bounding box of the layout, 194.7 by 339.7 µm, and the
-floorplan still places each instance in rows of its own, each device in its own guard ring.
-Three attempts are recorded, each drawn by `tubrel layout`:
+**The area row.** The block is the bounding box of the layout, 194.7 by 339.7 µm in the
+sign-off of the searched sizes, where the floorplan placed each instance in rows of its own
+and each device in its own guard ring. Four attempts are recorded, each drawn by
+`tubrel layout`:
 
 | Attempt | Gate area (µm²) | Block (µm²) | Block over gate |
 |---|---|---|---|
 | the search from the hand sizes without the offset check (its second pass, input pair 30/0.6) | 20,969 | 66,142 | 3.15 |
 | the searched sizes, signed off | 21,185 | 66,143 | 3.12 |
 | every device of the searched sizes cut to one finger (not a working design, a floor of this floorplan) | 6,389 | 35,552 | 5.56 |
+| the searched sizes with the OTA cells as finger arrays in one ring each (the sign-off of the arrays) | 21,187 | 68,761 | 3.25 |
 
 The hand sizes drew 121,804 µm² around 54,983 µm² of gate (2.22). A line through the hand
 sizes and the searched sizes gives 1.65 µm² of block for each µm² of gate on top of about
@@ -191,8 +266,11 @@ sizes and the searched sizes gives 1.65 µm² of block for each µm² of gate on
 take a gate area near 5,300 µm², a quarter of what the search can hold with the gain law over
 mismatch. The search's estimate, gate area times the 2.22 of the hand sizes' layout, read
 46,931 µm² for these sizes against 66,143 µm² drawn (29 % low), since a factor measured on
-one layout cannot carry a fixed part. The common-centroid floorplan with shared guard rings
-(`tubrel:layout:common_centroid`, `tubrel:layout:guard_rings`) is where the area goes next.
+one layout cannot carry a fixed part. The finger arrays with one ring a cell did not
+lower it (see The OTA cells as finger arrays), since their rows of tracks and spines took what
+the per-device rings gave back. The bank's common-centroid arrays and the block floorplan of
+four cells two by two over a strip (`tubrel:layout:common_centroid`) are where the area goes
+next.
 
 **DC step at a gain change.** The offset does not stay put when the gain moves. The output
 sits at vref plus OTA2's offset plus the gain times OTA1's, so a step from I1/I2 = 1 to 10
