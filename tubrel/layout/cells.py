@@ -186,11 +186,10 @@ def tap_bar(shapes, polarity, rect, vertical):
     """A tap strip with its metal1 band as rect; contacts stop short of its ends."""
     diffusion, contact = TAPS[polarity]
     edge = (RING - TAP) // 2
+    band = Rect(rect.x0 + edge, rect.y0 + edge, rect.x1 - edge, rect.y1 - edge)
     if vertical:
-        band = Rect(rect.x0 + edge, rect.y0 + edge, rect.x1 - edge, rect.y1 - edge)
         cut = Rect(band.x0, band.y0 + TAP_END, band.x1, band.y1 - TAP_END)
     else:
-        band = Rect(rect.x0 + edge, rect.y0 + edge, rect.x1 - edge, rect.y1 - edge)
         cut = Rect(band.x0 + TAP_END, band.y0, band.x1 - TAP_END, band.y1)
     shapes.add(diffusion, band)
     shapes.add("locali", band)
@@ -209,7 +208,7 @@ def via2(shapes, x, y):
 def build(name, block, items, parts):
     shapes = Shapes()
     placed = []   # (row, dy)
-    strips = []   # (polarity, y, x-extent kind)
+    strips = []   # the y of each p-tap strip
     well = None
     left = RING + MARGIN + WELL_ENCLOSURE + RING + MARGIN
     y = RING + MARGIN
@@ -231,7 +230,7 @@ def build(name, block, items, parts):
         if isinstance(item, RowSpec):
             place(item)
         elif isinstance(item, Strip):
-            strips.append(("p", y))
+            strips.append(y)
             y += RING + MARGIN
         else:
             bottom = y
@@ -282,7 +281,7 @@ def build(name, block, items, parts):
         spine_nets.append("vss")
     spines = {net: spines_left + SPINE_HALF + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     right = spines_left + len(spine_nets) * SPINE_PITCH + MARGIN
-    top = y - MARGIN + MARGIN
+    top = y
     width, height = right + RING, top + RING
 
     for net, level, x0, x1 in tracks:
@@ -322,7 +321,7 @@ def build(name, block, items, parts):
             tap_bar(shapes, "n", Rect(ring_left, level, ring_right, level + RING), False)
         tap_bar(shapes, "n", Rect(ring_left, inner[0], ring_left + RING, inner[-1] + RING), True)
         tap_bar(shapes, "n", Rect(ring_right - RING, inner[0], ring_right, inner[-1] + RING), True)
-    for _, level in strips:
+    for level in strips:
         tap_bar(shapes, "p", Rect(0, level, width, level + RING), False)
     tap_bar(shapes, "p", Rect(0, 0, width, RING), False)
     tap_bar(shapes, "p", Rect(0, height - RING, width, height), False)
