@@ -35,11 +35,16 @@ def local(net, group):
     return net[len(prefix):] if net.startswith(prefix) else net
 
 
+def short(device):
+    """A device's name inside its block, as xpair_p for xota1/xpair_p."""
+    return device.name.split("/", 1)[-1]
+
+
 def parts_of(devices):
     """Each device of a block as a row sees it, under its name inside the block."""
     parts = {}
     for device in devices:
-        name = device.name.split("/", 1)[1] if "/" in device.name else device.name
+        name = short(device)
         parts[name] = Part(
             name, device.drain, device.gate, device.source,
             units(device.w / device.nf), units(device.l), device.thick,
@@ -74,7 +79,7 @@ def count(spec_items, parts, devices, block):
                     for token in segment:
                         drawn[token] = drawn.get(token, 0) + 1
     for device in devices:
-        name = device.name.split("/", 1)[1] if "/" in device.name else device.name
+        name = short(device)
         if drawn.get(name, 0) != device.nf:
             raise LayoutError(
                 f"the arrangement of {block} draws {drawn.get(name, 0)} fingers of {device.name}, "
@@ -102,7 +107,7 @@ def segments(pattern, surplus):
 def ota(devices, block):
     """The arrangement of an OTA cell."""
     parts = parts_of(devices)
-    fingers = {name: next(d.nf for d in devices if d.name.endswith("/" + name)) for name in parts}
+    fingers = {short(device): device.nf for device in devices}
     mirror, mirror_rest = matched(fingers, ("xdiode_n", "xmirror_n"), 2)
     pair, pair_rest = matched(fingers, ("xpair_p", "xpair_n"), 4)
     chain, chain_rest = matched(fingers, ("xdeg_p", "xdeg_n", "xbump1_lo", "xbump1_hi", "xbump2_lo", "xbump2_hi"), 4)
@@ -145,7 +150,7 @@ def plain(devices, block):
         tokens = []
         for device in devices:
             if device.polarity == polarity:
-                name = device.name.split("/", 1)[1]
+                name = short(device)
                 tokens += [name] * device.nf
         size = {name: (parts[name].width, parts[name].length, parts[name].thick) for name in tokens}
         order = list(dict.fromkeys(size[token] for token in tokens))
@@ -175,6 +180,7 @@ def plain(devices, block):
 @dataclass
 class Cell:
     name: str
+    block: str
     shapes: Shapes
     labels: list
     pins: dict
@@ -328,11 +334,11 @@ def build(name, block, items, parts):
     tap_bar(shapes, "p", Rect(0, 0, RING, height), True)
     tap_bar(shapes, "p", Rect(width - RING, 0, width, height), True)
 
-    return Cell(name, shapes, labels, pins, outline, [row for row, _ in placed])
+    return Cell(name, block, shapes, labels, pins, outline, [row for row, _ in placed])
 
 
 def draw_block(top, block, devices):
-    if all(device.name.split("/", 1)[1] in OTA_DEVICES for device in devices):
+    if all(short(device) in OTA_DEVICES for device in devices):
         items, parts = ota(devices, block)
     else:
         items, parts = plain(devices, block)

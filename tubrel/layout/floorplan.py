@@ -39,10 +39,6 @@ class Block:
         return {net: net for net in self.ports}
 
 
-def gap(left, right):
-    return CELL_GAP
-
-
 @dataclass
 class Placed:
     device: object
@@ -89,17 +85,6 @@ class Trunk:
     tracks: list
 
 
-def blocks(devices):
-    order = []
-    grouped = {}
-    for device in devices:
-        if device.group not in grouped:
-            order.append(device.group)
-            grouped[device.group] = []
-        grouped[device.group].append(device)
-    return [(name, sorted(grouped[name], key=lambda device: (device.polarity, not device.thick))) for name in order]
-
-
 def fill_rows(groups, templates, width):
     rows = []
     for name, devices in groups:
@@ -108,7 +93,7 @@ def fill_rows(groups, templates, width):
         for device in devices:
             template = templates[device.name]
             size = template.footprint.width
-            room = gap(row.members[-1].template, template) if row.members else 0
+            room = CELL_GAP if row.members else 0
             if row.members and row.width + room + size > width:
                 row = Row(name)
                 rows.append(row)
@@ -218,8 +203,7 @@ def check_substrate(devices):
 
 
 def plan(netlist, cells):
-    check_substrate(netlist.devices)
-    blocks = [Block(cell.name, cell.name.split("_", 1)[1], tuple(cell.pins)) for cell in cells]
+    blocks = [Block(cell.name, cell.block, tuple(cell.pins)) for cell in cells]
     templates = {cell.name: Template(cell.name, cell.pins, cell.bounds) for cell in cells}
     rows = choose_rows([("top", blocks)], templates)
     stack(rows)
