@@ -5,7 +5,8 @@ The plan's design review found fourteen faults (R1 to R14). A second review adde
 case S1, and a second simulation of the first cut added S2 to S5. Two planted faults of a
 random draw that no row caught are kept as F1 and F2. A review of the first release's sizes
 and of the next steps added T1 to T11, all of which the table holds. A review of the
-searched sizes added U1 to U14, and the table holds U1, U2, U8, U9, U10 and U14 so far. This table
+searched sizes added U1 to U14, and the table holds U1, U2, U8, U9, U10 and U14 so far. A
+measurement of OTA2's loop with lighter loads on ``out`` added V1. This table
 keeps each finding with the fix we built and the test or run that covers it. A finding whose
 part is not built yet names the part, and the row ``tubrel:review:table`` stays in
 ``signoff/pending`` until every finding has a test or a run.
@@ -428,3 +429,8 @@ names another run.
        ``tests/faults/copy_cascode_wide.patch`` applied, commit 7c32c80). The healthy block
        keeps 0.08 dB on that check at ff_50c, so the catch is narrow.
      - ``[[fault]] copy_cascode_wide``, caught by spec:gain_step_settle
+   * - V1
+     - A light load on ``out`` (0.2 pF or none) makes OTA2's follower loop oscillate.
+     - no row bounds it
+     - The README states the 5 pF load that the block needs.
+     - double-injection return ratio on the extracted block at tt_0c, ss_0c and ff_50c

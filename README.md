@@ -11,7 +11,7 @@ Each OTA cell has a native input pair with diode degeneration and a bump pair fo
 | `vdd`, `vss` | supply | 1.2 V supply and ground |
 | `inp`, `inn` | input | differential input |
 | `vref` | input | output reference, taken by OTA2 |
-| `out` | output | single-ended output |
+| `out` | output | single-ended output, for a load of 5 pF, at which every row is met. OTA2's unity-feedback loop needs that capacitance to be stable and oscillates with 0.2 pF or with no load, so a lighter load must be made up to 5 pF with a capacitor. |
 | `iin1` | input | control current of OTA1 |
 | `iin2` | input | control current of OTA2 and the cascode bias |
 
